@@ -1,0 +1,99 @@
+* clock chain into both switch quads
+.include $ROOT/spice/clocks.spice
+.param fclk=2.45e9*2/3 tstop=30n ncyc=4
+.csparam fclk={fclk}
+.csparam tstop={tstop}
+.csparam ncyc={ncyc}
+.csparam vsup={vdd}
+.csparam vdrive={vdrv}
+
+* 0 dBm from 50 ohm
+vsrc src 0 sin(0 0.6325 {fclk})
+rsrc src clk_in 50
+
+* supplies and controls
+vvdd vdd 0 {vdd}
+vvdrv vdrv 0 {vdrv}
+vrx rx 0 {vdd}
+rrx rx rx_on 100
+ven en 0 {vdd}
+ren en drv_en 100
+vrun run 0 pwl(0 0 0.9n 0 1.1n {vdd})
+rrun run div_run 100
+
+xclocks clk_in rx_on div_run drv_en gi gib gq gqb clk_i vdd vdrv 0 clocks
+cclki clk_i 0 8f
+
+* quads with every leg terminated
+xqrx rxa_p rxa_n rxb_p rxb_n gi gib 0 swquad
+xqtx txa_p txa_n txb_p txb_n gq gqb 0 swquad
+r1 rxa_p 0 50
+r2 rxa_n 0 50
+r3 rxb_p 0 50
+r4 rxb_n 0 50
+r5 txa_p 0 50
+r6 txa_n 0 50
+r7 txb_p 0 50
+r8 txb_n 0 50
+
+.control
+save gi gib gq gqb vvdd#branch vvdrv#branch
+tran 10p $&tstop
+let tm = 2/fclk
+let vmid = vdrive/2
+let tstart = tstop - (ncyc + 1.5)*tm
+meas tran t0 when v(gi)=vmid rise=1 td=$&tstart > /dev/null
+
+* crossings over ncyc periods, ideal offsets removed
+let sumi = 0
+let sumib = 0
+let sumq = 0
+let sumqb = 0
+let ovi = 0
+let ovq = 0
+let highi = 0
+let highq = 0
+let k = 0
+while k < ncyc
+  let ta = t0 + k*tm - 0.1*tm
+  meas tran r when v(gi)=vmid rise=1 td=$&ta > /dev/null
+  meas tran f when v(gi)=vmid fall=1 td=$&r > /dev/null
+  meas tran rb when v(gib)=vmid rise=1 td=$&r > /dev/null
+  meas tran fb when v(gib)=vmid fall=1 td=$&rb > /dev/null
+  let sumi = sumi + r
+  let sumib = sumib + rb - tm/2
+  let highi = highi + f - r
+  let ovi = ovi + (f - rb) + (fb - r - tm)
+  meas tran r when v(gq)=vmid rise=1 td=$&r > /dev/null
+  meas tran f when v(gq)=vmid fall=1 td=$&r > /dev/null
+  meas tran rb when v(gqb)=vmid rise=1 td=$&r > /dev/null
+  meas tran fb when v(gqb)=vmid fall=1 td=$&rb > /dev/null
+  let sumq = sumq + r - tm/4
+  let sumqb = sumqb + rb - 3*tm/4
+  let highq = highq + f - r
+  let ovq = ovq + (f - rb) + (fb - r - tm)
+  let k = k + 1
+end
+let mean = (sumi + sumib + sumq + sumqb)/4
+let skew_i_ps = (sumi - mean)/ncyc*1e12
+let skew_ib_ps = (sumib - mean)/ncyc*1e12
+let skew_q_ps = (sumq - mean)/ncyc*1e12
+let skew_qb_ps = (sumqb - mean)/ncyc*1e12
+let top = max(max(skew_i_ps, skew_ib_ps), max(skew_q_ps, skew_qb_ps))
+let bottom = min(min(skew_i_ps, skew_ib_ps), min(skew_q_ps, skew_qb_ps))
+let spread_ps = top - bottom
+let overlap_i_ps = ovi/ncyc*1e12
+let overlap_q_ps = ovq/ncyc*1e12
+let duty_i_pct = 100*highi/(ncyc*tm)
+let duty_q_pct = 100*highq/(ncyc*tm)
+
+* supply power over whole periods
+let tp = t0 + ncyc*tm
+meas tran ivdd avg vvdd#branch from=$&t0 to=$&tp > /dev/null
+meas tran ivdrv avg vvdrv#branch from=$&t0 to=$&tp > /dev/null
+let power_vdd_mw = -ivdd*vsup*1e3
+let power_vdrv_mw = -ivdrv*vdrive*1e3
+print skew_i_ps skew_ib_ps skew_q_ps skew_qb_ps spread_ps
+print overlap_i_ps overlap_q_ps duty_i_pct duty_q_pct power_vdd_mw power_vdrv_mw
+.endc
+.end

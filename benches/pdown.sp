@@ -1,0 +1,57 @@
+dipring pdown: whole-macro supply current with en low, vdd and vdrv equal and split
+.include $ROOT/spice/lattice.spice
+.include $ROOT/spice/nonrecip.spice
+.include $ROOT/spice/ring.spice
+.include $ROOT/spice/clocks.spice
+.include $ROOT/spice/dipring.spice
+.include $ROOT/build/seq/seq_cells.spice
+
+.param fm={2.45e9/3} svdd={vdd} svdrv={vdrv}
+.csparam svddc={vdd}
+.csparam svdrvc={vdrv}
+
+xdut tx_p tx_n ant_p ant_n rx_p rx_n clk_in rx_on div_run drv_en clk_i vdd vdrv 0 dipring_analog
+xseq en clk_i rx_on div_run drv_en ready vdd 0 seq_cells
+
+vvdd vdd 0 {svdd}
+vvdrv vdrv 0 {svdrv}
+ven en 0 0
+
+* clock left running at the input
+rclk clk_in clk_emf 50
+vclk clk_emf 0 sin(0 0.6325 {2*fm})
+
+rtx_p tx_p 0 50
+rtx_n tx_n 0 50
+rant_p ant_p 0 50
+rant_n ant_n 0 50
+rrx_p rx_p 0 50
+rrx_n rx_n 0 50
+
+.control
+save i(vvdd) i(vvdrv)
+set worst = 0
+foreach pair equal vdd_low vdrv_low
+  if $pair = vdd_low
+    alterparam svdd = 1.08
+    alterparam svdrv = 1.32
+  end
+  if $pair = vdrv_low
+    alterparam svdd = 1.32
+    alterparam svdrv = 1.08
+  end
+  reset
+  tran 10p 20n
+  meas tran ivdd avg i(vvdd) from=15n to=20n
+  meas tran ivdrv avg i(vvdrv) from=15n to=20n
+  let total_ua = -1e6*(ivdd + ivdrv)
+  echo "current_{$pair}_ua = $&total_ua"
+  set current = "$&total_ua"
+  if $current > $worst
+    set worst = $current
+  end
+  destroy all
+end
+echo "current_ua = $worst"
+.endc
+.end

@@ -1,0 +1,113 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from test_measure_signals import (ANT, AVAILABLE, EDGE, LEG, RX, TX, decibels, measure, worst_over_phase,
+                                  write_centre, write_edges, write_ring)
+
+
+def edge_figures(gains):
+    return [-decibels((abs(gains[f"{port}_p"]) ** 2 + abs(gains[f"{port}_n"]) ** 2) * LEG ** 2 / 100 / AVAILABLE)
+            for port in ("ant", "rx")]
+
+
+def test_transmit_figures(tmp_path, capsys):
+    write_ring(tmp_path)
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
+    assert code == 0, errors
+
+    worst, best = worst_over_phase(ANT)
+    leak = worst_over_phase(RX)[1]
+    edge_loss, edge_isolation = edge_figures(EDGE)
+    assert figures["loss_db"] == pytest.approx(-decibels(worst), abs=0.01)
+    assert figures["loss_best_db"] == pytest.approx(-decibels(best), abs=0.01)
+    assert figures["iso_centre_db"] == pytest.approx(-decibels(leak), abs=0.01)
+    assert figures["loss_2400_db"] == pytest.approx(edge_loss, abs=0.01)
+    assert figures["loss_2483_db"] == pytest.approx(edge_loss, abs=0.01)
+    assert figures["iso_2400_db"] == pytest.approx(edge_isolation, abs=0.01)
+    assert figures["iso_2483_db"] == pytest.approx(edge_isolation, abs=0.01)
+    assert figures["iso_db"] == pytest.approx(min(-decibels(leak), edge_isolation), abs=0.01)
+    feedthrough = (abs(ANT["ant_p"][0]) ** 2 + abs(ANT["ant_n"][0]) ** 2) / 100
+    assert figures["feedthrough_ant_dbm"] == pytest.approx(decibels(feedthrough / 1e-3), abs=0.01)
+    feedthrough = (abs(RX["rx_p"][0]) ** 2 + abs(RX["rx_n"][0]) ** 2) / 100
+    assert figures["feedthrough_rx_dbm"] == pytest.approx(decibels(feedthrough / 1e-3), abs=0.01)
+    assert figures["vpeak_tx_v"] == pytest.approx(LEG / 2, abs=0.002)
+
+
+def test_image_sign_matters_in_the_transmit_case():
+    wrong_sign = sum(abs(term[1] + term[2]) ** 2 for term in ANT.values()) / 100 / AVAILABLE
+    assert abs(decibels(wrong_sign) - decibels(worst_over_phase(ANT)[0])) > 0.5
+
+
+def test_vector_names_and_measured_phases(tmp_path, capsys):
+    write_ring(tmp_path, thetas=(10, 130.5, 250.3), vector_names=True)
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
+    assert code == 0, errors
+    assert figures["loss_db"] == pytest.approx(-decibels(worst_over_phase(ANT)[0]), abs=0.01)
+    assert figures["iso_centre_db"] == pytest.approx(-decibels(worst_over_phase(RX)[1]), abs=0.01)
+
+
+def test_receive_figures(tmp_path, capsys):
+    terms = {"ant_p": (0, LEG / 2, 0), "ant_n": (0, -LEG / 2, 0),
+             "rx_p": ANT["ant_p"], "rx_n": ANT["ant_n"], "tx_p": RX["rx_p"], "tx_n": RX["rx_n"]}
+    write_centre(tmp_path, prefix="rx", terms=terms)
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "ant")
+    assert code == 0, errors
+    worst, best = worst_over_phase(ANT)
+    assert figures["loss_db"] == pytest.approx(-decibels(worst), abs=0.01)
+    assert figures["loss_best_db"] == pytest.approx(-decibels(best), abs=0.01)
+    assert figures["iso_tx_db"] == pytest.approx(-decibels(worst_over_phase(RX)[1]), abs=0.01)
+
+
+@pytest.mark.parametrize("worst", ["centre", "2400", "2483"])
+def test_isolation_takes_the_worst_of_centre_and_edges(tmp_path, capsys, worst):
+    quiet = {**EDGE, "rx_p": 0.004, "rx_n": -0.003}
+    loud = {**EDGE, "rx_p": 0.12, "rx_n": -0.1}
+    terms = {**TX, **ANT, **RX}
+    if worst != "centre":
+        terms.update({"rx_p": (0.0005, 0.002, 0.001), "rx_n": (0.0003, -0.002, 0.0015)})
+    write_centre(tmp_path, terms=terms)
+    write_edges(tmp_path, low=loud if worst == "2400" else quiet, high=loud if worst == "2483" else quiet)
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
+    assert code == 0, errors
+    values = {key: figures[f"iso_{key}_db"] for key in ("centre", "2400", "2483")}
+    assert min(values, key=values.get) == worst
+    assert figures["iso_db"] == values[worst]
+
+
+@pytest.mark.parametrize("largest", ["centre", "edge"])
+def test_peak_tx_voltage_takes_the_largest_window(tmp_path, capsys, largest):
+    centre, edge = (1.3, 1.1) if largest == "centre" else (1.1, 1.3)
+    write_centre(tmp_path, terms={**TX, **ANT, **RX, "tx_n": (0, -centre * LEG / 2, 0)})
+    write_edges(tmp_path, tx_scale=edge)
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
+    assert code == 0, errors
+    assert figures["vpeak_tx_v"] == pytest.approx(1.3 * LEG / 2, abs=0.003)
+
+
+def test_command_line(tmp_path):
+    write_ring(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "measure", "ring", "--drive", "tx", "--dir", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0].startswith("loss_db = ")
+
+
+def test_ngspice_output(tmp_path, capsys):
+    deck = Path(__file__).parent / "cases" / "resistive_ring.sp"
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True)
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "ant")
+    assert code == 0, errors
+
+    capacitor = 1 / (2j * np.pi * 2.45e9 * 0.5e-12)
+    receiver = 50 * capacitor / (50 + capacitor)
+    load = 1 / (1 / (20 + receiver) + 1 / 450)
+    antenna = LEG * load / (50 + load)
+    received = 2 * abs(antenna * receiver / (20 + receiver)) ** 2 / 100
+    transmitted = 2 * abs(antenna * 50 / 450) ** 2 / 100
+    assert figures["loss_db"] == pytest.approx(-decibels(received / AVAILABLE), abs=0.01)
+    assert figures["loss_best_db"] == pytest.approx(figures["loss_db"], abs=0.01)
+    assert figures["iso_tx_db"] == pytest.approx(-decibels(transmitted / AVAILABLE), abs=0.01)
