@@ -8,8 +8,8 @@ dipring iip3: TX to ANT third-order intercept from two tones at 189 and 190 of f
 .include $ROOT/benches/inc/circulator.inc
 .include $ROOT/benches/inc/held.inc
 
-* two tones of -3 dBm each, in series in every tx leg
-.param atone=0.3166
+* two tones of -10 dBm each, in series in every tx leg
+.param atone=0.1414
 rtx_p tx_p emf_p 50
 rtx_n tx_n emf_n 50
 vtx1_p emf_p tone_p sin(0 {atone} {189*fm/64})

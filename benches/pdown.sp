@@ -31,21 +31,24 @@ rrx_n rx_n 0 50
 .control
 save i(vvdd) i(vvdrv)
 set worst = 0
-foreach pair equal vdd_low vdrv_low
-  if $pair = vdd_low
+foreach pair 0 1 2
+  set label = equal
+  if $pair = 1
     alterparam svdd = 1.08
     alterparam svdrv = 1.32
+    set label = vdd_low
   end
-  if $pair = vdrv_low
+  if $pair = 2
     alterparam svdd = 1.32
     alterparam svdrv = 1.08
+    set label = vdrv_low
   end
   reset
-  tran 10p 20n
+  tran 50p 20n
   meas tran ivdd avg i(vvdd) from=15n to=20n
   meas tran ivdrv avg i(vvdrv) from=15n to=20n
   let total_ua = -1e6*(ivdd + ivdrv)
-  echo "current_{$pair}_ua = $&total_ua"
+  echo "current_{$label}_ua = $&total_ua"
   set current = "$&total_ua"
   if $current > $worst
     set worst = $current

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +11,10 @@ PHASES = ("000", "120", "240")
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)", re.I)
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
                      r"mismatched|cannot open|unable to open|undefined parameter|no such command", re.I | re.M)
+
+# Icarus cannot step back when ngspice rejects a step after a digital event; it holds
+# its time until ngspice passes it again, so such an event moves by under one rejected step
+REVERSAL = re.compile(r"^Error: time reversal \(\S+->\S+\) in Icarus Shim VPI!$", re.M)
 
 
 def inline(path):
@@ -40,13 +45,18 @@ def run(folder, template, prefix, phase):
     wave = folder / "wave.dat"
     wave.unlink(missing_ok=True)
     log = folder / f"{prefix}_c{phase}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    failure = FAILURE.search(log.read_text())
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text()
+    failure = FAILURE.search(REVERSAL.sub("", text))
     if done.returncode or failure or not wave.is_file():
         reason = failure[0].strip() if failure else f"exit code {done.returncode}" if done.returncode else "no wave.dat"
         sys.exit(f"phases: {deck.name} failed ({reason}); see {log}")
     wave.rename(folder / f"{prefix}_c{phase}.dat")
+    print(f"cpu_c{phase}_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
+    print(f"time_reversals_c{phase} = {len(REVERSAL.findall(text))}")
 
 
 def main():
@@ -59,6 +69,7 @@ def main():
     for phase in PHASES:
         run(folder, template, prefix, phase)
 
+    sys.stdout.flush()
     done = subprocess.run([sys.executable, "-m", "measure", *measure, "--dir", str(folder)], cwd=ROOT)
     sys.exit(done.returncode)
 

@@ -196,54 +196,54 @@ C {lab_pin.sym} 280 2380 0 0 {name=l118 lab=div_run}
 C {lab_pin.sym} 320 2410 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 320 2380 0 1 {name=l120 lab=vss}
 T {w=0.5u} 260 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2380 0 0 {name=M31 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2380 0 0 {name=M31 l=0.18u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2350 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 580 2380 0 0 {name=l122 lab=aqb}
 C {lab_pin.sym} 620 2410 0 1 {name=l123 lab=i}
 C {lab_pin.sym} 620 2380 0 1 {name=l124 lab=vdd}
-T {w=3u  output} 560 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2380 0 0 {name=M32 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w=5u  output} 560 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2380 0 0 {name=M32 l=0.18u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2350 0 1 {name=l125 lab=i}
 C {lab_pin.sym} 880 2380 0 0 {name=l126 lab=aqb}
 C {lab_pin.sym} 920 2410 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 920 2380 0 1 {name=l128 lab=vss}
-T {w=2u  output} 860 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2720 0 0 {name=M33 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {w=2.5u  output} 860 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2720 0 0 {name=M33 l=0.18u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2690 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} -20 2720 0 0 {name=l130 lab=aq}
 C {lab_pin.sym} 20 2750 0 1 {name=l131 lab=ib}
 C {lab_pin.sym} 20 2720 0 1 {name=l132 lab=vdd}
-T {w=3u  output} -40 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2720 0 0 {name=M34 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w=5u  output} -40 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2720 0 0 {name=M34 l=0.18u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2690 0 1 {name=l133 lab=ib}
 C {lab_pin.sym} 280 2720 0 0 {name=l134 lab=aq}
 C {lab_pin.sym} 320 2750 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 320 2720 0 1 {name=l136 lab=vss}
-T {w=2u  output} 260 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2720 0 0 {name=M35 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {w=2.5u  output} 260 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2720 0 0 {name=M35 l=0.18u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2690 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 580 2720 0 0 {name=l138 lab=bqb}
 C {lab_pin.sym} 620 2750 0 1 {name=l139 lab=q}
 C {lab_pin.sym} 620 2720 0 1 {name=l140 lab=vdd}
-T {w=3u  output} 560 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2720 0 0 {name=M36 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w=5u  output} 560 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2720 0 0 {name=M36 l=0.18u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2690 0 1 {name=l141 lab=q}
 C {lab_pin.sym} 880 2720 0 0 {name=l142 lab=bqb}
 C {lab_pin.sym} 920 2750 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 920 2720 0 1 {name=l144 lab=vss}
-T {w=2u  output} 860 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3060 0 0 {name=M37 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {w=2.5u  output} 860 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3060 0 0 {name=M37 l=0.18u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3030 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} -20 3060 0 0 {name=l146 lab=bq}
 C {lab_pin.sym} 20 3090 0 1 {name=l147 lab=qb}
 C {lab_pin.sym} 20 3060 0 1 {name=l148 lab=vdd}
-T {w=3u  output} -40 3120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3060 0 0 {name=M38 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w=5u  output} -40 3120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3060 0 0 {name=M38 l=0.18u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 3030 0 1 {name=l149 lab=qb}
 C {lab_pin.sym} 280 3060 0 0 {name=l150 lab=bq}
 C {lab_pin.sym} 320 3090 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 320 3060 0 1 {name=l152 lab=vss}
-T {w=2u  output} 260 3120 0 0 0.2 0.2 {}
+T {w=2.5u  output} 260 3120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 3060 0 0 {name=M39 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 3030 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 580 3060 0 0 {name=l154 lab=i}

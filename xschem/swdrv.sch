@@ -12,61 +12,61 @@ C {opin.sym} -400 -40 0 0 {name=p3 lab=out}
 C {iopin.sym} -400 -10 0 0 {name=p4 lab=vdrv_sw}
 C {iopin.sym} -400 20 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 50 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdrv_sw}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=n0}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdrv_sw}
-T {w=4u  enable gate} -40 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {w=8u  enable gate} -40 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdrv_sw}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=n0}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdrv_sw}
-T {w=4u  enable gate} 260 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w=8u  enable gate} 260 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=n0}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=mid}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
-T {w=4u  enable gate} 560 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w=8u  enable gate} 560 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=mid}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
-T {w=4u  enable gate} 860 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 340 0 0 {name=M5 l=0.13u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {w=8u  enable gate} 860 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 340 0 0 {name=M5 l=0.18u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 310 0 1 {name=l17 lab=vdrv_sw}
 C {lab_pin.sym} -20 340 0 0 {name=l18 lab=n0}
 C {lab_pin.sym} 20 370 0 1 {name=l19 lab=n1}
 C {lab_pin.sym} 20 340 0 1 {name=l20 lab=vdrv_sw}
-T {w=9u} -40 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 340 0 0 {name=M6 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w=18u} -40 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 340 0 0 {name=M6 l=0.18u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 310 0 1 {name=l21 lab=n1}
 C {lab_pin.sym} 280 340 0 0 {name=l22 lab=n0}
 C {lab_pin.sym} 320 370 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 320 340 0 1 {name=l24 lab=vss}
-T {w=5u} 260 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 340 0 0 {name=M7 l=0.13u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {w=6u} 260 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 340 0 0 {name=M7 l=0.13u w=44u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 310 0 1 {name=l25 lab=vdrv_sw}
 C {lab_pin.sym} 580 340 0 0 {name=l26 lab=n1}
 C {lab_pin.sym} 620 370 0 1 {name=l27 lab=n2}
 C {lab_pin.sym} 620 340 0 1 {name=l28 lab=vdrv_sw}
-T {w=28u} 560 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 340 0 0 {name=M8 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w=44u} 560 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 340 0 0 {name=M8 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 310 0 1 {name=l29 lab=n2}
 C {lab_pin.sym} 880 340 0 0 {name=l30 lab=n1}
 C {lab_pin.sym} 920 370 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 920 340 0 1 {name=l32 lab=vss}
-T {w=16u} 860 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=M9 l=0.13u w=72u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {w=20u} 860 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=M9 l=0.18u w=110u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 650 0 1 {name=l33 lab=vdrv_sw}
 C {lab_pin.sym} -20 680 0 0 {name=l34 lab=n2}
 C {lab_pin.sym} 20 710 0 1 {name=l35 lab=out}
 C {lab_pin.sym} 20 680 0 1 {name=l36 lab=vdrv_sw}
-T {w=72u} -40 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 680 0 0 {name=M10 l=0.13u w=54u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w=110u} -40 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 680 0 0 {name=M10 l=0.18u w=54u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 650 0 1 {name=l37 lab=out}
 C {lab_pin.sym} 280 680 0 0 {name=l38 lab=n2}
 C {lab_pin.sym} 320 710 0 1 {name=l39 lab=vss}
