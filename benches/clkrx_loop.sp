@@ -1,4 +1,4 @@
-* loop gain of the receiver self-bias
+* loop gain of the receiver self-bias, opened at the feedback resistor
 vsrc src 0 dc 0
 rsrc src clk_in 50
 vvdd vdd 0 {vdd}
@@ -7,20 +7,31 @@ vrun div_run 0 {vdd}
 
 xrx clk_in rx_on clk clkb vdd 0 clkrx
 xdiv clk clkb div_run i ib q qb vdd 0 qdiv
-cclk clk 0 4f
-cclkb clkb 0 4f
-ci i 0 12f
-cib ib 0 12f
-cq q 0 12f
-cqb qb 0 12f
 
-* test currents into the receiver input and its first-stage output
+* With no signal the cross-coupled pairs behind stage 1 can settle either balanced or
+* latched with their inputs at trip. Large inductors hold them balanced at DC only, as
+* in operation on average. A latched pair draws a crowbar current that couples x1 to the
+* gated rail and leaves the opened loop unstable on its own.
+lbala xrx.a1 xrx.b1 1e9
+lbalc clk clkb 1e9
+
+
+* route, driver input and tap input on every phase
+cclk clk 0 5f
+cclkb clkb 0 5f
+ci i 0 34f
+cib ib 0 34f
+cq q 0 34f
+cqb qb 0 34f
+
+* The feedback resistor sits inside the leaf, so the loop is not cut in the netlist.
+* Two test currents give the impedance matrix of the input node in1 and the first-stage
+* output x1. The resistor is then taken out of its inverse, which is the same return ratio
+* as a large-L break at the resistor's x1 end with the operating point held.
 iin 0 xrx.in1 dc 0 ac 1
 iout 0 xrx.x1 dc 0 ac 0
 
 .control
-op
-let g = 1/@n.xrx.xr2.nr1[r_ac]
 ac dec 40 1e3 1e11
 let zii = v(xrx.in1)
 let zoi = v(xrx.x1)
@@ -31,10 +42,13 @@ let zio = v(xrx.in1)
 let zoo = v(xrx.x1)
 let zii = ac1.zii
 let zoi = ac1.zoi
-let g = op1.g
 
-* admittances without the feedback resistor, then the loop opened at its output end
+* The gates draw no DC current, so at the lowest frequency the only conductance
+* between in1 and x1 is the resistor's own.
 let det = zii*zoo - zio*zoi
+let g = -real(-zio[0]/det[0])
+
+* admittances without the resistor, then the return ratio
 let yii = zoo/det - g
 let yio = -zio/det + g
 let yoi = -zoi/det + g
@@ -43,8 +57,8 @@ let gain = yoi/yoo
 let loop = gain*g/(yii + g - yio*gain)
 let loopmag = mag(loop)
 let loopdeg = cph(loop)*180/pi
-meas ac ugf_hz when loopmag=1 fall=1
-meas ac phase_deg find loopdeg at=ugf_hz
+meas ac ugf_hz when loopmag=1 fall=1 > /dev/null
+meas ac phase_deg find loopdeg at=ugf_hz > /dev/null
 let pm_deg = 180 + phase_deg
 let dc_gain = loopmag[0]
 print pm_deg ugf_hz dc_gain

@@ -22,6 +22,8 @@ vrun run 0 pwl(0 0 0.9n 0 1.1n {vdd})
 rrun run div_run 100
 
 xclocks clk_in rx_on div_run drv_en gi gib gq gqb clk_i vdd vdrv 0 clocks
+
+* sequencer clock pin and its route
 cclki clk_i 0 8f
 
 * quads with every leg terminated
@@ -44,7 +46,9 @@ let vmid = vdrive/2
 let tstart = tstop - (ncyc + 1.5)*tm
 meas tran t0 when v(gi)=vmid rise=1 td=$&tstart > /dev/null
 
-* crossings over ncyc periods, ideal offsets removed
+* rising crossings over ncyc periods, ideal offsets removed
+* an overlap is the time per period that both gates of a pair sit above mid-rail,
+* negative when both sit below it
 let sumi = 0
 let sumib = 0
 let sumq = 0

@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 save emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
 let tstop = 15n + 64*tmc
-tran $&tstepc $&tstop 0 10p
+tran $&tstepc $&tstop 0 5p
 linearize
 wrdata ip_two.dat emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
 .endc

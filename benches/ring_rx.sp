@@ -17,7 +17,7 @@ save emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
 foreach th 000 120 240
   alterparam theta = $th
   reset
-  tran $&tstepc 25n 0 10p
+  tran $&tstepc 25n 0 5p
   linearize
   wrdata rx_c{$th}.dat emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
   destroy all

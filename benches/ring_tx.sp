@@ -19,19 +19,19 @@ save emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n xdut.gi xdut.gq i(vvdd) i(vvdrv
 foreach th 000 120 240
   alterparam theta = $th
   reset
-  tran $&tstepc 25n 0 10p
+  tran $&tstepc 25n 0 5p
   if $th = 000
     let from = 25n - 8*tmc
-    meas tran ivdd avg i(vvdd) from=$&from to=25n
-    meas tran ivdrv avg i(vvdrv) from=$&from to=25n
+    meas tran ivdd avg i(vvdd) from=$&from to=25n > /dev/null
+    meas tran ivdrv avg i(vvdrv) from=$&from to=25n > /dev/null
     let power_mw = -1000*(ivdd*vddc + ivdrv*vdrvc)
     let half = vdrvc/2
-    meas tran i_rise when v(xdut.gi)=$&half rise=15
-    meas tran i_fall when v(xdut.gi)=$&half fall=15
-    meas tran i_next when v(xdut.gi)=$&half rise=16
-    meas tran q_rise when v(xdut.gq)=$&half rise=15
-    meas tran q_fall when v(xdut.gq)=$&half fall=15
-    meas tran q_next when v(xdut.gq)=$&half rise=16
+    meas tran i_rise when v(xdut.gi)=$&half rise=15 > /dev/null
+    meas tran i_fall when v(xdut.gi)=$&half fall=15 > /dev/null
+    meas tran i_next when v(xdut.gi)=$&half rise=16 > /dev/null
+    meas tran q_rise when v(xdut.gq)=$&half rise=15 > /dev/null
+    meas tran q_fall when v(xdut.gq)=$&half fall=15 > /dev/null
+    meas tran q_next when v(xdut.gq)=$&half rise=16 > /dev/null
     let i_high = i_fall - i_rise
     if i_high < 0
       let i_high = i_high + (i_next - i_rise)
@@ -65,7 +65,7 @@ foreach bin 144 149
     alterparam ftx = 2.48333333333e9
   end
   reset
-  tran $&tstepc 75n 0 10p
+  tran $&tstepc 75n 0 5p
   linearize
   wrdata tx_e{$bin}.dat emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
   destroy all

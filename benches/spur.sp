@@ -18,7 +18,7 @@ let tstop = 15n + 64*tmc
 foreach th 000 120 240
   alterparam theta = $th
   reset
-  tran $&tstepc $&tstop 0 10p
+  tran $&tstepc $&tstop 0 5p
   linearize
   wrdata sp_c{$th}.dat emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
   destroy all

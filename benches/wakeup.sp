@@ -20,7 +20,7 @@ cready ready 0 10f
 set wr_singlescale
 set wr_vecnames
 save emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n en ready
-tran $&tstepc 120n 0 10p
+tran $&tstepc 120n 0 5p
 linearize
 wrdata wave.dat emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n en ready
 .endc

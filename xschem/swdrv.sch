@@ -29,55 +29,60 @@ C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=n0}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=mid}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
-T {w=8u  enable gate} 560 60 0 0 0.2 0.2 {}
+T {w=8u  stacked pair, fast n0 fall} 560 60 0 0 0.2 0.2 {}
+T {sets the rising gate edge} 560 82 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=mid}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
-T {w=8u  enable gate} 860 60 0 0 0.2 0.2 {}
+T {w=8u  stacked pair} 860 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 340 0 0 {name=M5 l=0.18u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 310 0 1 {name=l17 lab=vdrv_sw}
 C {lab_pin.sym} -20 340 0 0 {name=l18 lab=n0}
 C {lab_pin.sym} 20 370 0 1 {name=l19 lab=n1}
 C {lab_pin.sym} 20 340 0 1 {name=l20 lab=vdrv_sw}
-T {w=18u} -40 400 0 0 0.2 0.2 {}
+T {w=18u l=0.18u  taper 2.6} -40 400 0 0 0.2 0.2 {}
+T {long l: length mismatch 1.0 against 2.2%} -40 422 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 340 0 0 {name=M6 l=0.18u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 310 0 1 {name=l21 lab=n1}
 C {lab_pin.sym} 280 340 0 0 {name=l22 lab=n0}
 C {lab_pin.sym} 320 370 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 320 340 0 1 {name=l24 lab=vss}
-T {w=6u} 260 400 0 0 0.2 0.2 {}
+T {w=6u l=0.18u  same l as M5} 260 400 0 0 0.2 0.2 {}
+T {so rise and fall track the corners} 260 422 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 340 0 0 {name=M7 l=0.13u w=44u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 310 0 1 {name=l25 lab=vdrv_sw}
 C {lab_pin.sym} 580 340 0 0 {name=l26 lab=n1}
 C {lab_pin.sym} 620 370 0 1 {name=l27 lab=n2}
 C {lab_pin.sym} 620 340 0 1 {name=l28 lab=vdrv_sw}
-T {w=44u} 560 400 0 0 0.2 0.2 {}
+T {w=44u  taper 2.7} 560 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 340 0 0 {name=M8 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 310 0 1 {name=l29 lab=n2}
 C {lab_pin.sym} 880 340 0 0 {name=l30 lab=n1}
 C {lab_pin.sym} 920 370 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 920 340 0 1 {name=l32 lab=vss}
-T {w=20u} 860 400 0 0 0.2 0.2 {}
+T {w=20u  taper 2.7} 860 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=M9 l=0.18u w=110u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 650 0 1 {name=l33 lab=vdrv_sw}
 C {lab_pin.sym} -20 680 0 0 {name=l34 lab=n2}
 C {lab_pin.sym} 20 710 0 1 {name=l35 lab=out}
 C {lab_pin.sym} 20 680 0 1 {name=l36 lab=vdrv_sw}
-T {w=110u} -40 740 0 0 0.2 0.2 {}
+T {w=110u l=0.18u  taper 3.5 into 1 pF} -40 740 0 0 0.2 0.2 {}
+T {of switch gates and route} -40 762 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 680 0 0 {name=M10 l=0.18u w=54u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 650 0 1 {name=l37 lab=out}
 C {lab_pin.sym} 280 680 0 0 {name=l38 lab=n2}
 C {lab_pin.sym} 320 710 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 320 680 0 1 {name=l40 lab=vss}
-T {w=54u} 260 740 0 0 0.2 0.2 {}
+T {w=54u l=0.18u  sets the gate crossings} 260 740 0 0 0.2 0.2 {}
+T {to meet at mid-rail at tt} 260 762 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 680 0 0 {name=M11 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 650 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 580 680 0 0 {name=l42 lab=en}
 C {lab_pin.sym} 620 710 0 1 {name=l43 lab=enb}
 C {lab_pin.sym} 620 680 0 1 {name=l44 lab=vdd}
-T {w=0.75u} 560 740 0 0 0.2 0.2 {}
+T {w=0.75u  en inverter, vdd domain} 560 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 680 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 650 0 1 {name=l45 lab=enb}
 C {lab_pin.sym} 880 680 0 0 {name=l46 lab=en}
@@ -89,4 +94,5 @@ C {lab_pin.sym} 20 990 0 1 {name=l49 lab=out}
 C {lab_pin.sym} -20 1020 0 0 {name=l50 lab=enb}
 C {lab_pin.sym} 20 1050 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 20 1020 0 1 {name=l52 lab=vss}
-T {w=4u  gate pull-down} -40 1080 0 0 0.2 0.2 {}
+T {w=4u  holds out at vss} -40 1080 0 0 0.2 0.2 {}
+T {after vdrv_sw collapses} -40 1102 0 0 0.2 0.2 {}
