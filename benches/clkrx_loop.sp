@@ -8,13 +8,11 @@ vrun div_run 0 {vdd}
 xrx clk_in rx_on clk clkb vdd 0 clkrx
 xdiv clk clkb div_run i ib q qb vdd 0 qdiv
 
-* With no signal the cross-coupled pairs behind stage 1 can settle either balanced or
-* latched with their inputs at trip. Large inductors hold them balanced at DC only, as
-* in operation on average. A latched pair draws a crowbar current that couples x1 to the
-* gated rail and leaves the opened loop unstable on its own.
+* without a signal the cross-coupled pairs behind stage 1 settle balanced or latched.
+* large inductors hold them balanced at DC only, as they are on average in operation,
+* because a latched pair with its input at trip couples x1 to the gated rail.
 lbala xrx.a1 xrx.b1 1e9
 lbalc clk clkb 1e9
-
 
 * route, driver input and tap input on every phase
 cclk clk 0 5f
@@ -24,10 +22,9 @@ cib ib 0 34f
 cq q 0 34f
 cqb qb 0 34f
 
-* The feedback resistor sits inside the leaf, so the loop is not cut in the netlist.
-* Two test currents give the impedance matrix of the input node in1 and the first-stage
-* output x1. The resistor is then taken out of its inverse, which is the same return ratio
-* as a large-L break at the resistor's x1 end with the operating point held.
+* the feedback resistor sits inside the leaf, so the loop is opened by calculation.
+* two test currents give the impedance matrix of in1 and x1, and taking the resistor out
+* of its inverse leaves the return ratio of a large-L break at the resistor's x1 end.
 iin 0 xrx.in1 dc 0 ac 1
 iout 0 xrx.x1 dc 0 ac 0
 
@@ -43,10 +40,10 @@ let zoo = v(xrx.x1)
 let zii = ac1.zii
 let zoi = ac1.zoi
 
-* The gates draw no DC current, so at the lowest frequency the only conductance
-* between in1 and x1 is the resistor's own.
+* the gates draw no DC current, so at the lowest frequency the only conductance
+* between in1 and x1 is the resistor's own
 let det = zii*zoo - zio*zoi
-let g = -real(-zio[0]/det[0])
+let g = real(zio[0]/det[0])
 
 * admittances without the resistor, then the return ratio
 let yii = zoo/det - g

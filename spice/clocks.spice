@@ -1,5 +1,3 @@
-* clock chain: receiver, quadrature divider, four switch drivers behind one header
-
 .subckt clocks clk_in rx_on div_run drv_en gi gib gq gqb clk_i vdd vdrv vss
 xrx clk_in rx_on clk clkb vdd vss clkrx
 xdiv clk clkb div_run i ib q qb vdd vss qdiv
@@ -18,8 +16,10 @@ ctapib tap_ib vss 8f
 ctapq tap_q vss 8f
 ctapqb tap_qb vss 8f
 
-* wire loads
+* bottom plate of the receiver's coupling capacitor
 cclkin clk_in vss 4f
+
+* route estimates
 cclk clk vss 5f
 cclkb clkb vss 5f
 ci i vss 10f

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by xschem/generate/gen.py from the size tables in cells.py; edit those and rerun} -400 -400 0 0 0.25 0.25 {}
 T {self-biased receiver on the gated rail vddr} -20 -290 0 0 0.3 0.3 {}
 T {x2 and x1 drive two equal chains, cross-coupled at both levels} -20 -260 0 0 0.3 0.3 {}
 T {clk and clkb clamped low while rx_on is low} -20 -230 0 0 0.3 0.3 {}
@@ -28,7 +29,7 @@ C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R2 w=0.5u l=39u model=rppd body=vss spice
 C {lab_pin.sym} 600 -30 0 1 {name=l5 lab=x1}
 C {lab_pin.sym} 600 30 0 1 {name=l6 lab=in1}
 T {w=0.5u l=39u  20 kohm self-bias} 560 60 0 0 0.2 0.2 {}
-T {start-up 8 to 14 ns, loop gain 7} 560 82 0 0 0.2 0.2 {}
+T {start-up 9 to 15 ns, loop gain 4 to 5} 560 82 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M1 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l7 lab=vddr}
 C {lab_pin.sym} 880 0 0 0 {name=l8 lab=in1}
@@ -53,7 +54,7 @@ C {lab_pin.sym} 620 310 0 1 {name=l19 lab=x2}
 C {lab_pin.sym} 580 340 0 0 {name=l20 lab=x1}
 C {lab_pin.sym} 620 370 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 620 340 0 1 {name=l22 lab=vss}
-T {w=4u  second stage, fanout 3} 560 400 0 0 0.2 0.2 {}
+T {w=4u  second stage} 560 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 340 0 0 {name=M5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 310 0 1 {name=l23 lab=vddr}
 C {lab_pin.sym} 880 340 0 0 {name=l24 lab=x2}

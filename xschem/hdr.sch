@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by xschem/generate/gen.py from the size tables in cells.py; edit those and rerun} -400 -400 0 0 0.25 0.25 {}
 T {gate driven from vdrv, so an en-low header sees vgs = 0} -20 -230 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -100 0 0 {name=p1 lab=en}
 C {iopin.sym} -400 -70 0 0 {name=p2 lab=vdrv}
@@ -27,7 +28,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdrv}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=g}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=vdrv_sw}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdrv}
-T {w=384u  7 ohm, 30 mV drop at ss 70C} 560 60 0 0 0.2 0.2 {}
+T {w=384u  7 ohm, 35 mV drop at ss 70C} 560 60 0 0 0.2 0.2 {}
 T {0.9 uA off at ff 70C, 480u with the receiver} 560 82 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C1 model=cap_cmim w=50u l=50u m=4 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l13 lab=vdrv_sw}

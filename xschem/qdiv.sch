@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by xschem/generate/gen.py from the size tables in cells.py; edit those and rerun} -400 -400 0 0 0.25 0.25 {}
 T {latch a on clk gives i, latch b on clkb gives q} -20 -290 0 0 0.3 0.3 {}
 T {div_run low opens latch a and pulls aq low, latch b then copies it} -20 -260 0 0 0.3 0.3 {}
 T {latch b carries the same stacks with its run devices held on} -20 -230 0 0 0.3 0.3 {}
@@ -202,7 +203,7 @@ C {lab_pin.sym} 620 2350 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 580 2380 0 0 {name=l122 lab=aqb}
 C {lab_pin.sym} 620 2410 0 1 {name=l123 lab=i}
 C {lab_pin.sym} 620 2380 0 1 {name=l124 lab=vdd}
-T {w=5u l=0.18u  output, drives 25 fF} 560 2440 0 0 0.2 0.2 {}
+T {w=5u l=0.18u  output, drives 36 fF} 560 2440 0 0 0.2 0.2 {}
 T {long l halves the length-mismatch skew} 560 2462 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2380 0 0 {name=M32 l=0.18u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2350 0 1 {name=l125 lab=i}

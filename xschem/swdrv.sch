@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by xschem/generate/gen.py from the size tables in cells.py; edit those and rerun} -400 -400 0 0 0.25 0.25 {}
 T {out = in and en, from vdrv_sw} -20 -260 0 0 0.3 0.3 {}
 T {M13 holds out at vss while en is low} -20 -230 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -100 0 0 {name=p1 lab=in}
@@ -68,7 +69,7 @@ C {lab_pin.sym} 20 650 0 1 {name=l33 lab=vdrv_sw}
 C {lab_pin.sym} -20 680 0 0 {name=l34 lab=n2}
 C {lab_pin.sym} 20 710 0 1 {name=l35 lab=out}
 C {lab_pin.sym} 20 680 0 1 {name=l36 lab=vdrv_sw}
-T {w=110u l=0.18u  taper 3.5 into 1 pF} -40 740 0 0 0.2 0.2 {}
+T {w=110u l=0.18u  taper 3.5 into about 1 pF} -40 740 0 0 0.2 0.2 {}
 T {of switch gates and route} -40 762 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 680 0 0 {name=M10 l=0.18u w=54u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 650 0 1 {name=l37 lab=out}
@@ -76,7 +77,7 @@ C {lab_pin.sym} 280 680 0 0 {name=l38 lab=n2}
 C {lab_pin.sym} 320 710 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 320 680 0 1 {name=l40 lab=vss}
 T {w=54u l=0.18u  sets the gate crossings} 260 740 0 0 0.2 0.2 {}
-T {to meet at mid-rail at tt} 260 762 0 0 0.2 0.2 {}
+T {to meet within 5 ps at tt} 260 762 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 680 0 0 {name=M11 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 650 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 580 680 0 0 {name=l42 lab=en}
