@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,31 +32,31 @@ def run(folder, template, prefix, phase):
     title, *body = inline(template)
     end = max(index for index, line in enumerate(body) if line.strip().lower() == ".end")
     deck = folder / f"{prefix}_c{phase}.sp"
+    wave_name = f"{prefix}_c{phase}.wave"
     deck.write_text("\n".join([
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-        *body[:end],
+        *[line.replace("wave.dat", wave_name) for line in body[:end]],
         f".param theta={int(phase)}",
         ".end",
     ]) + "\n")
 
-    wave = folder / "wave.dat"
-    wave.unlink(missing_ok=True)
     log = folder / f"{prefix}_c{phase}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
     text = log.read_text()
     failure = FAILURE.search(REVERSAL.sub("", text))
-    if done.returncode or failure or not wave.is_file():
-        reason = failure[0].strip() if failure else f"exit code {done.returncode}" if done.returncode else "no wave.dat"
-        sys.exit(f"phases: {deck.name} failed ({reason}); see {log}")
+    wave = folder / f"{prefix}_c{phase}.wave"
+    if code or failure or not wave.is_file():
+        reason = failure[0].strip() if failure else f"exit code {code}" if code else "no waveform written"
+        raise SystemExit(f"phases: {deck.name} failed ({reason}); see {log}")
     wave.rename(folder / f"{prefix}_c{phase}.dat")
-    print(f"cpu_c{phase}_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
-    print(f"time_reversals_c{phase} = {len(REVERSAL.findall(text))}")
+    return [f"cpu_c{phase}_s = {usage.ru_utime + usage.ru_stime:.1f}",
+            f"time_reversals_c{phase} = {len(REVERSAL.findall(text))}"]
 
 
 def main():
@@ -66,10 +66,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # d_cosim starts its simulator once a process, so every phase is its own ngspice run
-    for phase in PHASES:
-        run(folder, template, prefix, phase)
+    with ThreadPoolExecutor(len(PHASES)) as pool:
+        reports = list(pool.map(lambda phase: run(folder, template, prefix, phase), PHASES))
+    print("\n".join(line for report in reports for line in report), flush=True)
 
-    sys.stdout.flush()
     done = subprocess.run([sys.executable, "-m", "measure", *measure, "--dir", str(folder)], cwd=ROOT)
     sys.exit(done.returncode)
 

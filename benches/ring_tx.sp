@@ -20,6 +20,7 @@ foreach th 000 120 240
   alterparam theta = $th
   reset
   tran $&tstepc 25n 0 5p
+  rusage time
   if $th = 000
     let from = 25n - 8*tmc
     meas tran ivdd avg i(vvdd) from=$&from to=25n > /dev/null
@@ -66,6 +67,7 @@ foreach bin 144 149
   end
   reset
   tran $&tstepc 75n 0 5p
+  rusage time
   linearize
   wrdata tx_e{$bin}.dat emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
   destroy all
