@@ -38,6 +38,11 @@ corner voltage, and mismatch is ten fixed-seed samples at tt.
 | TX-to-ANT IIP3, two -10 dBm tones (stretch) | >= +12 dBm | +34.6 dBm | | |
 | sequencer reset test, unknown outputs | 0 | 0 | | Icarus |
 
+The clock chain's own bench (`clockchain`, receiver, divider and four drivers into both quads) holds the spread
+of the four gate crossings to the 12 ps I/Q timing budget. In `make clock-mismatch`, 200 fixed-seed mismatch
+samples at tt on the schematic, the spread ran from 0.35 to 11.27 ps (sigma 2.03 ps), each phase's crossing
+moved with a sigma of 1.8 to 1.9 ps, and the mean spread was 4.44 ps, so mean plus three sigma is 10.5 ps. The duty cycles of I and Q stayed within 48.96 to 50.29%.
+
 The IIP3 figure is taken at one drive level, and the 3:1 slope of the intermodulation against drive has not been
 checked yet. The real-number model, the sequencer's flow and its bench
 around the model, the drawn core and the planted faults are not built yet; `signoff/pending` lists them with
