@@ -39,7 +39,8 @@ Serious findings
      - A clkb made by one inverter and a sequencer pin on I alone skew I, Ib, Q and Qb by 18 to 72 ps.
      - Balanced clk and clkb, aligned complementary latch outputs, a buffered sequencer tap with
        dummy buffers on the other three phases.
-     - ``clockchain`` at every corner and its 200-sample mismatch run (``make clock-mismatch``).
+     - ``clockchain`` at every corner against the 12 ps goal on ``spread_ps``, and its 200-sample mismatch run
+       (``make clock-mismatch``).
    * - D6
      - The off header leaks 0.3 to 0.8 mA with vdd at 1.08 V and vdrv at 1.32 V.
      - The header's gate is driven from the vdrv domain.
@@ -53,7 +54,8 @@ Serious findings
    * - D8
      - A whole CI run was estimated at 30 to 185 minutes.
      - Short centre windows, faults on short benches, per-run CPU time recorded.
-     - The CI wall time and the CPU time of each bench, recorded in the README.
+     - ``ring_tx`` prints ngspice's analysis time after every run and ``wakeup`` prints the CPU time of every
+       phase (``cpu_c000_s``). The timed extracted runs wait for the drawn core (pending key ``layout``).
 
 Minor findings
 --------------
@@ -103,7 +105,8 @@ Minor findings
      - ``ring_tx`` at ``ss_hot`` with the full swing.
    * - D21
      - Ten mismatch samples cannot reach 3 sigma.
-     - ``make clock-mismatch``, 200 samples of ``clockchain``.
+     - ``make clock-mismatch``, 200 samples of ``clockchain`` at tt; the mismatch of the receiver's duty
+       cycle at the slow corners is not run.
    * - D22
      - The upper edge tone is 2.483 GHz, 3.3 MHz above the band.
      - Stated in the README.
