@@ -7,7 +7,7 @@ SIGNOFF_CONFIG := signoff/dipring.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all build netlists main test clock-mismatch iip3 clean
+.PHONY: all build netlists main test clock-corners clock-mismatch iip3 clean
 
 all: build main
 
@@ -27,6 +27,9 @@ main: build
 test: build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) seq-test
+
+clock-corners: build
+	signoff sim $(SIGNOFF_CONFIG) clockchain --samples 0
 
 clock-mismatch: build
 	signoff sim $(SIGNOFF_CONFIG) clockchain --corner tt --samples 200

@@ -39,7 +39,7 @@ Serious findings
      - A clkb made by one inverter and a sequencer pin on I alone skew I, Ib, Q and Qb by 18 to 72 ps.
      - Balanced clk and clkb, aligned complementary latch outputs, a buffered sequencer tap with
        dummy buffers on the other three phases.
-     - ``clockchain`` at every corner against the 12 ps goal on ``spread_ps``, and its 200-sample mismatch run
+     - ``clockchain`` at every corner (``make clock-corners``, run by CI) and its 200-sample mismatch run
        (``make clock-mismatch``).
    * - D6
      - The off header leaks 0.3 to 0.8 mA with vdd at 1.08 V and vdrv at 1.32 V.

@@ -38,8 +38,9 @@ corner voltage, and mismatch is ten fixed-seed samples at tt.
 | TX-to-ANT IIP3, two -10 dBm tones (stretch) | >= +12 dBm | +34.6 dBm | | |
 | sequencer reset test, unknown outputs | 0 | 0 | | Icarus |
 
-The clock chain's own bench (`clockchain`, receiver, divider and four drivers into both quads) holds the spread
-of the four gate crossings to the 12 ps I/Q timing budget. In `make clock-mismatch`, 200 fixed-seed mismatch
+The clock chain's own bench (`clockchain`, receiver, divider and four drivers into both quads) reads the spread
+of the four gate crossings against the 12 ps I/Q timing budget. `make clock-corners` gave 1.08 ps at tt and at most
+2.67 ps (ff_hot) on the schematic. In `make clock-mismatch`, 200 fixed-seed mismatch
 samples at tt on the schematic, the spread ran from 0.35 to 11.27 ps (sigma 2.03 ps), each phase's crossing
 moved with a sigma of 1.8 to 1.9 ps, and the mean spread was 4.44 ps, so mean plus three sigma is 10.5 ps. The duty cycles of I and Q stayed within 48.96 to 50.29%.
 
@@ -145,6 +146,7 @@ with numpy and pytest, and the sign-off command `signoff`. Only `SIGNOFF PASS`, 
 | `make` | builds every netlist and the sequencer from source, then runs the circulator at the typical corner and prints its loss and isolation |
 | `make build` | builds every netlist, the sequencer's co-simulation image and its kit-cell netlist, and nothing else |
 | `make test` | the measurement's unit tests and the sequencer's Icarus tests |
+| `make clock-corners` | the clock chain's gate crossings and overlaps at every corner |
 | `make clock-mismatch` | 200 mismatch samples of the clock chain |
 | `make iip3` | the two-tone intercept at the typical corner |
 | `signoff run signoff/dipring.toml` | every bench at every corner against the specification's limits |
