@@ -21,30 +21,33 @@ ren en drv_en 100
 vrun run 0 pwl(0 0 0.9n 0 1.1n {vdd})
 rrun run div_run 100
 
-xclocks clk_in rx_on div_run drv_en gi gib gq gqb clk_i vdd vdrv 0 clocks
+xclocks clk_in rx_on div_run i ib q qb clk_i vdd 0 clocks
 
 * sequencer clock pin and its route
 cclki clk_i 0 8f
 
-* quads with every leg terminated
-xqrx rxa_p rxa_n rxb_p rxb_n gi gib 0 swquad
-xqtx txa_p txa_n txb_p txb_n gq gqb 0 swquad
-r1 rxa_p 0 50
-r2 rxa_n 0 50
-r3 rxb_p 0 50
-r4 rxb_n 0 50
-r5 txa_p 0 50
-r6 txa_n 0 50
-r7 txb_p 0 50
-r8 txb_n 0 50
+* the core with every ring node terminated
+xcore tx_p tx_n ant_p ant_n rx_p rx_n s1_p s1_n m_p m_n s2_p s2_n i ib q qb drv_en vdd vdrv 0 rfcore
+rtx_p tx_p 0 50
+rtx_n tx_n 0 50
+rant_p ant_p 0 50
+rant_n ant_n 0 50
+rrx_p rx_p 0 50
+rrx_n rx_n 0 50
+rs1_p s1_p 0 50
+rs1_n s1_n 0 50
+rm_p m_p 0 50
+rm_n m_n 0 50
+rs2_p s2_p 0 50
+rs2_n s2_n 0 50
 
 .control
-save gi gib gq gqb vvdd#branch vvdrv#branch
+save xcore.gi xcore.gib xcore.gq xcore.gqb vvdd#branch vvdrv#branch
 tran 10p $&tstop
 let tm = 2/fclk
 let vmid = vdrive/2
 let tstart = tstop - (ncyc + 1.5)*tm
-meas tran t0 when v(gi)=vmid rise=1 td=$&tstart > /dev/null
+meas tran t0 when v(xcore.gi)=vmid rise=1 td=$&tstart > /dev/null
 
 * rising crossings over ncyc periods, ideal offsets removed
 * an overlap is the time per period that both gates of a pair sit above mid-rail,
@@ -60,18 +63,18 @@ let highq = 0
 let k = 0
 while k < ncyc
   let ta = t0 + k*tm - 0.1*tm
-  meas tran r when v(gi)=vmid rise=1 td=$&ta > /dev/null
-  meas tran f when v(gi)=vmid fall=1 td=$&r > /dev/null
-  meas tran rb when v(gib)=vmid rise=1 td=$&r > /dev/null
-  meas tran fb when v(gib)=vmid fall=1 td=$&rb > /dev/null
+  meas tran r when v(xcore.gi)=vmid rise=1 td=$&ta > /dev/null
+  meas tran f when v(xcore.gi)=vmid fall=1 td=$&r > /dev/null
+  meas tran rb when v(xcore.gib)=vmid rise=1 td=$&r > /dev/null
+  meas tran fb when v(xcore.gib)=vmid fall=1 td=$&rb > /dev/null
   let sumi = sumi + r
   let sumib = sumib + rb - tm/2
   let highi = highi + f - r
   let ovi = ovi + (f - rb) + (fb - r - tm)
-  meas tran r when v(gq)=vmid rise=1 td=$&r > /dev/null
-  meas tran f when v(gq)=vmid fall=1 td=$&r > /dev/null
-  meas tran rb when v(gqb)=vmid rise=1 td=$&r > /dev/null
-  meas tran fb when v(gqb)=vmid fall=1 td=$&rb > /dev/null
+  meas tran r when v(xcore.gq)=vmid rise=1 td=$&r > /dev/null
+  meas tran f when v(xcore.gq)=vmid fall=1 td=$&r > /dev/null
+  meas tran rb when v(xcore.gqb)=vmid rise=1 td=$&r > /dev/null
+  meas tran fb when v(xcore.gqb)=vmid fall=1 td=$&rb > /dev/null
   let sumq = sumq + r - tm/4
   let sumqb = sumqb + rb - 3*tm/4
   let highq = highq + f - r

@@ -1,6 +1,4 @@
 dipring pdown: whole-macro supply current with en low, vdd and vdrv equal and split
-.include $ROOT/spice/lattice.spice
-.include $ROOT/spice/nonrecip.spice
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/clocks.spice
 .include $ROOT/spice/dipring.spice
@@ -30,7 +28,7 @@ rrx_n rx_n 0 50
 
 .control
 save i(vvdd) i(vvdrv)
-set worst = 0
+set currents = ""
 foreach pair 0 1 2
   set label = equal
   if $pair = 1
@@ -49,12 +47,13 @@ foreach pair 0 1 2
   meas tran ivdrv avg i(vvdrv) from=15n to=20n
   let total_ua = -1e6*(ivdd + ivdrv)
   echo "current_{$label}_ua = $&total_ua"
-  set current = "$&total_ua"
-  if $current > $worst
-    set worst = $current
-  end
+  set currents = ( $currents $&total_ua )
   destroy all
 end
-echo "current_ua = $worst"
+
+* worst case as a number, not as a string
+compose cases values $currents
+let worst = vecmax(cases)
+echo "current_ua = $&worst"
 .endc
 .end

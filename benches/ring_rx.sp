@@ -1,6 +1,4 @@
-dipring ring_rx: ANT to RX loss at the centre, three carrier phases
-.include $ROOT/spice/lattice.spice
-.include $ROOT/spice/nonrecip.spice
+dipring ring_rx: ANT to RX loss at the centre, four carrier phases
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/clocks.spice
 .include $ROOT/spice/dipring.spice
@@ -14,10 +12,13 @@ dipring ring_rx: ANT to RX loss at the centre, three carrier phases
 set wr_singlescale
 set wr_vecnames
 save emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
-foreach th 000 120 240
+
+* three carrier phases and a fourth that checks the phase model
+foreach th 000 120 240 180
   alterparam theta = $th
   reset
   tran $&tstepc 25n 0 5p
+  rusage time
   linearize
   wrdata rx_c{$th}.dat emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
   destroy all

@@ -1,6 +1,4 @@
-dipring ring_tx: TX to ANT loss and TX to RX isolation at the centre (three carrier phases) and both band edges
-.include $ROOT/spice/lattice.spice
-.include $ROOT/spice/nonrecip.spice
+dipring ring_tx: TX to ANT loss and TX to RX isolation at the centre (four carrier phases) and both band edges
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/clocks.spice
 .include $ROOT/spice/dipring.spice
@@ -13,10 +11,10 @@ dipring ring_tx: TX to ANT loss and TX to RX isolation at the centre (three carr
 .control
 set wr_singlescale
 set wr_vecnames
-save emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n xdut.gi xdut.gq i(vvdd) i(vvdrv)
+save emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n xdut.xring.xcore.gi xdut.xring.xcore.gq i(vvdd) i(vvdrv)
 
-* centre, three carrier phases
-foreach th 000 120 240
+* centre, three carrier phases and a fourth that checks the phase model
+foreach th 000 120 240 180
   alterparam theta = $th
   reset
   tran $&tstepc 25n 0 5p
@@ -27,12 +25,12 @@ foreach th 000 120 240
     meas tran ivdrv avg i(vvdrv) from=$&from to=25n > /dev/null
     let power_mw = -1000*(ivdd*vddc + ivdrv*vdrvc)
     let half = vdrvc/2
-    meas tran i_rise when v(xdut.gi)=$&half rise=15 > /dev/null
-    meas tran i_fall when v(xdut.gi)=$&half fall=15 > /dev/null
-    meas tran i_next when v(xdut.gi)=$&half rise=16 > /dev/null
-    meas tran q_rise when v(xdut.gq)=$&half rise=15 > /dev/null
-    meas tran q_fall when v(xdut.gq)=$&half fall=15 > /dev/null
-    meas tran q_next when v(xdut.gq)=$&half rise=16 > /dev/null
+    meas tran i_rise when v(xdut.xring.xcore.gi)=$&half rise=15 > /dev/null
+    meas tran i_fall when v(xdut.xring.xcore.gi)=$&half fall=15 > /dev/null
+    meas tran i_next when v(xdut.xring.xcore.gi)=$&half rise=16 > /dev/null
+    meas tran q_rise when v(xdut.xring.xcore.gq)=$&half rise=15 > /dev/null
+    meas tran q_fall when v(xdut.xring.xcore.gq)=$&half fall=15 > /dev/null
+    meas tran q_next when v(xdut.xring.xcore.gq)=$&half rise=16 > /dev/null
     let i_high = i_fall - i_rise
     if i_high < 0
       let i_high = i_high + (i_next - i_rise)
@@ -57,19 +55,22 @@ foreach th 000 120 240
   destroy all
 end
 
-* band edges, one tone each, on the f0 = fm/49 grid
+* band edges, one tone each; the window holds whole periods of the tone and of fm. The settle check compares
+* it with the window half its length earlier, so the lead holds that half window and 13 to 14 ns of settling
 alterparam theta = 0
-foreach bin 144 149
-  if $bin = 144
-    alterparam ftx = 2.4e9
+foreach edge 2399 2483
+  if $edge = 2399
+    alterparam ftx = 2.398958333333e9
+    let tstop = 24n + 16*tmc
   else
-    alterparam ftx = 2.48333333333e9
+    alterparam ftx = 2.482666666667e9
+    let tstop = 28n + 25*tmc
   end
   reset
-  tran $&tstepc 75n 0 5p
+  tran $&tstepc $&tstop 0 5p
   rusage time
   linearize
-  wrdata tx_e{$bin}.dat emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
+  wrdata tx_e{$edge}.dat emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
   destroy all
 end
 .endc

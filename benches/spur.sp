@@ -1,6 +1,4 @@
 dipring spur: ANT spurs from a 20 mVpp square wave at fm/64 on vdrv, TX centre tone at three carrier phases
-.include $ROOT/spice/lattice.spice
-.include $ROOT/spice/nonrecip.spice
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/clocks.spice
 .include $ROOT/spice/dipring.spice

@@ -1,6 +1,4 @@
 dipring wakeup: en to settled loss and isolation through the sequencer, TX centre tone, one carrier phase a run
-.include $ROOT/spice/lattice.spice
-.include $ROOT/spice/nonrecip.spice
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/clocks.spice
 .include $ROOT/spice/dipring.spice

@@ -139,3 +139,77 @@ Second review
      - ``spur`` runs at three carrier phases, solves each sideband for its direct, image and clock terms,
        and prints the worst over every phase.
      - ``spur``; measurement test of the spur solution.
+
+Review of the first cut and of the drawn core
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 38
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - A1
+     - The clock chain's schematics were written by a generator from size tables.
+     - The generator is gone. The ``.sch`` files are the sources, with each size's reason beside its device.
+     - The tree itself (``xschem/``).
+   * - A2
+     - Three carrier phases fix C, A and B exactly, so nothing checks the model. A 2 mV term in
+       e^{j2 theta} on each RX leg moved the centre isolation 0.34 dB optimistic unseen.
+     - ``ring_tx`` and ``ring_rx`` run a fourth centre phase at 180 degrees, predicted from the other
+       three. Half the residual is added to the worst loss and isolation and printed.
+     - Measurement tests with the e^{j2 theta} term and with a 3 theta term of each sign
+       (``tests/test_measure_ring.py``); ``ring_tx`` and ``ring_rx`` print the residual at every corner.
+   * - A3
+     - No spur test held a sideband with both a direct and an image term, so the best carrier phase
+       passed in place of the worst.
+     - None needed in the measurement, which already takes the worst.
+     - Measurement test of a 1.6 mV direct and 1.4 mV image sideband at bin 193, its expected value the
+       worst over theta (``tests/test_measure_spur.py``).
+   * - A4
+     - The wake-up tests allowed a 2 dB loss band, an 11 dB isolation limit, a dropped direct term or
+       ready read from the first run alone.
+     - Tests at the edges of each rule. A wake-up that the 120 ns runs cannot reach fails with a message
+       that the run ended first.
+     - ``tests/test_measure_wakeup.py``: loss 0.4 and 0.6 dB off settled, isolation 14.5 and 15.5 dB,
+       direct term settling last, latest ready in each run position, run ending before the wake-up.
+   * - A5
+     - ``pdown`` picked its worst supply case by comparing ngspice strings.
+     - The three currents are composed into a vector and ``vecmax`` picks the worst; ``rfcore_pdown``
+       does the same.
+     - ``pdown`` at ``ff_hot`` with ``--at vdrv=1.0``, where the last case is the largest: equal 1.2401,
+       vdd low 1.1539, vdrv low 1.2505, worst printed 1.2505 uA (schematic).
+   * - A6
+     - The intercept was taken at one drive level, 89 dB under the tones, and the 3:1 slope was never
+       checked.
+     - Two two-tone levels, the IM3 slope printed and required to be 3 +- 0.3, the floor at the IM3
+       bins printed from a one-tone run.
+     - ``make iip3`` on the extracted core; measurement tests of the slope check.
+   * - A7
+     - Clock-chain and ring mismatch ran at tt alone.
+     - Make targets at the slow and fast corners.
+     - ``make clock-mismatch-slow``, ``make clock-mismatch-fast`` (200 samples each) and
+       ``make ring-mismatch-fast`` (ten samples); results in ``doc/notes/mismatch-corners.rst``.
+   * - E1
+     - Magic extracts every finger, so rfcore would be about 760 transistors and every whole-circuit run
+       about five times slower.
+     - ``layout/join_fingers.py`` joins each transistor's fingers into one instance with their count and
+       summed junction areas, keeping every capacitor; both configurations simulate that netlist.
+     - ``tests/test_join_fingers.py``; the extracted device count and CPU ratio in
+       ``doc/notes/layout-rfcore.rst``.
+   * - E2
+     - Faults planted in rfcore's schematic never reach the simulated netlist, which comes from the layout.
+     - The circuit fault swaps I and Q in ``ring.spice``, where the phases reach the core; the layout fault
+       draws one lattice cross capacitor 15.2 um square.
+     - ``[[fault]]`` entries: ``iq_swapped`` fails ``spec:receive_loss`` in ``signoff/dipring.toml``,
+       ``latcap_cross_small`` fails ``lvs`` in ``signoff/rfcore.toml``.
+   * - E3
+     - A capacitance extraction never sees the resistance of a finger bus on a thin metal.
+     - The RF wiring runs on the top metals, and ``make rf-resistance`` measures each path.
+     - ``make rf-resistance``, recorded in ``doc/notes/layout-rfcore.rst``.
+   * - E4
+     - A fourth-phase limit of 1% trips on a 0.5% 3 theta term that moves the loss by 0.045 dB.
+     - Only a residual above 10% of ``|A| + |B|`` fails a run; below it half the residual is added.
+     - Measurement tests with a known 3 theta term of each sign and a residual above 10%.

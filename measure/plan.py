@@ -1,12 +1,11 @@
 FIN = 2.45e9
 FM = FIN / 3
 TM = 1 / FM
-F0 = FM / 49
 
 CENTRE_WINDOW = 8 * TM
-EDGE_WINDOW = 49 * TM
-EDGE_LOW = 144 * F0
-EDGE_HIGH = 149 * F0
+
+# each edge tone is a whole number of cycles in its window, and so is every mixing product with fm
+EDGES = {"2399": (47 * FM / 16, 16 * TM), "2483": (76 * FM / 25, 25 * TM)}
 
 RIPPLE_WINDOW = 64 * TM
 RIPPLE_BIN = FM / 64

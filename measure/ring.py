@@ -1,14 +1,16 @@
 import numpy as np
 
-from measure.plan import CENTRE_WINDOW, EDGE_HIGH, EDGE_LOW, EDGE_WINDOW, FIN
-from measure.runs import (MeasureError, available, check_settled, check_steps, check_window, dbm, decibels,
-                          delivered, halves, phasor, read)
+from measure.plan import CENTRE_WINDOW, EDGES, FIN
+from measure.runs import (MeasureError, available, check_settled, check_step, check_steps, check_window, dbm,
+                          decibels, delivered, halves, phasor, read)
 
 PHASES = ("c000", "c120", "c240")
+CHECK_PHASE = ("c180", 180)
 THETA = np.linspace(0.0, 2 * np.pi, 7200, endpoint=False)
 COLUMNS = ("emf_p", "emf_n", "tx_p", "tx_n", "ant_p", "ant_n", "rx_p", "rx_n")
 PORTS = {"tx": [2, 3], "ant": [4, 5], "rx": [6, 7]}
 OUTPUTS = COLUMNS[2:]
+RESIDUAL_LIMIT_PCT = 10.0
 
 
 def solve(emfs, outputs):
@@ -30,34 +32,64 @@ def swept(direct, image, clock=None):
     return delivered(legs)
 
 
+def magnitude(legs):
+    return np.sqrt(np.sum(np.abs(legs) ** 2, axis=-1))
+
+
 def centre(phasors, loss_port, isolation_port):
-    clock, direct, image, scale = solve(phasors[:, 0] - phasors[:, 1], phasors)
-    loss = swept(direct[PORTS[loss_port]], image[PORTS[loss_port]]) / available(scale)
-    isolation = swept(direct[PORTS[isolation_port]], image[PORTS[isolation_port]]) / available(scale)
-    worst = {"loss": -decibels(loss.min()), "isolation": -decibels(isolation.max())}
+    emfs = phasors[:, 0] - phasors[:, 1]
+    clock, direct, image, scale = solve(emfs[:3], phasors[:3])
+    unit = emfs[3] / scale
+    residual = phasors[3] - (clock + direct * unit + image * np.conj(unit))
+    reference = available(scale)
+
+    # the fourth phase measures what the model in theta misses; half of it is charged to each leg at the worst
+    # phase, against the loss and against the isolation
+    rotor = np.exp(1j * THETA)[:, None]
+    loss_legs, isolation_legs = (np.abs(direct[PORTS[port]] * rotor + image[PORTS[port]] / rotor)
+                                 for port in (loss_port, isolation_port))
+    loss_charge, isolation_charge = (np.abs(residual[PORTS[port]]) / 2 for port in (loss_port, isolation_port))
+    loss = delivered(loss_legs) / reference
+    isolation = delivered(isolation_legs) / reference
+    loss_worst = delivered(np.maximum(loss_legs - loss_charge, 0)).min() / reference
+    isolation_worst = delivered(isolation_legs + isolation_charge).max() / reference
+
+    worst = {
+        "loss": -decibels(loss_worst),
+        "isolation": -decibels(isolation_worst),
+        "loss_three_runs": -decibels(loss.min()),
+        "isolation_three_runs": -decibels(isolation.max()),
+    }
     details = {
         "loss_best": -decibels(loss.max()),
+        "loss_penalty": decibels(loss.min() / loss_worst),
+        "isolation_penalty": decibels(isolation_worst / isolation.max()),
+        "residual": {port: 100 * magnitude(residual[PORTS[port]])
+                     / (magnitude(direct[PORTS[port]]) + magnitude(image[PORTS[port]]))
+                     for port in (loss_port, isolation_port)},
         "feedthrough_loss_port": dbm(delivered(clock[PORTS[loss_port]])),
         "feedthrough_isolation_port": dbm(delivered(clock[PORTS[isolation_port]])),
     }
     return worst, details
 
 
-def edge(phasors):
+def through(phasors, loss_port="ant", isolation_port="rx"):
     reference = available(phasors[0] - phasors[1])
     return {
-        "loss": -decibels(delivered(phasors[PORTS["ant"]]) / reference),
-        "isolation": -decibels(delivered(phasors[PORTS["rx"]]) / reference),
+        "loss": -decibels(delivered(phasors[PORTS[loss_port]]) / reference),
+        "isolation": -decibels(delivered(phasors[PORTS[isolation_port]]) / reference),
     }
 
 
 def centre_runs(folder, prefix, loss_port, isolation_port):
-    names = [f"{prefix}_{phase}.dat" for phase in PHASES]
+    names = [f"{prefix}_{phase}.dat" for phase in PHASES + CHECK_PHASE[:1]]
     runs = [read(folder, name, COLUMNS).tail(CENTRE_WINDOW) for name in names]
     for run in runs:
         check_window(run, [FIN], OUTPUTS)
     full = np.array([phasor(run.time, run.stack(COLUMNS), FIN) for run in runs])
-    check_steps(names, full[:, 0] - full[:, 1])
+    emfs = full[:, 0] - full[:, 1]
+    check_steps(names[:3], emfs[:3])
+    check_step([names[0], names[3]], emfs[[0, 3]], CHECK_PHASE[1])
 
     parts = [halves(run, COLUMNS, FIN) for run in runs]
     first, second = (centre(np.array([part[side] for part in parts]), loss_port, isolation_port)[0] for side in (0, 1))
@@ -66,32 +98,59 @@ def centre_runs(folder, prefix, loss_port, isolation_port):
     return runs, {**worst, **details}
 
 
-def edge_run(folder, name, tone):
-    run = read(folder, name, COLUMNS).tail(EDGE_WINDOW)
+def check_residual(figures, residual):
+    for port, value in residual.items():
+        if value > RESIDUAL_LIMIT_PCT:
+            raise MeasureError(f"the {CHECK_PHASE[1]} deg run differs from the phase model by {value:.1f}% of "
+                               f"|A| + |B| at {port}, over the {RESIDUAL_LIMIT_PCT:g}% limit; the worst phase "
+                               f"is not known", figures)
+
+
+def edge_run(folder, key):
+    tone, window = EDGES[key]
+    name = f"tx_e{key}.dat"
+    data = read(folder, name, COLUMNS)
+    run = data.tail(window)
     check_window(run, [tone], OUTPUTS)
-    check_settled(name, *(edge(part) for part in halves(run, COLUMNS, tone)))
-    return run, edge(phasor(run.time, run.stack(COLUMNS), tone))
+
+    # halves of a window this short cannot part the tone from mixing lines a sixteenth of fm away, so the
+    # comparison is with a whole window half a window earlier
+    earlier = data.tail(window, before=window / 2)
+    check_settled(name, *(through(phasor(part.time, part.stack(COLUMNS), tone)) for part in (earlier, run)),
+                  "the window and the window half its length earlier")
+    return run, through(phasor(run.time, run.stack(COLUMNS), tone))
 
 
 def ring(folder, drive):
     if drive == "ant":
         runs, receive = centre_runs(folder, "rx", "rx", "tx")
-        return {"loss_db": receive["loss"], "iso_tx_db": receive["isolation"], "loss_best_db": receive["loss_best"]}
+        figures = {
+            "loss_db": receive["loss"],
+            "iso_tx_db": receive["isolation"],
+            "loss_best_db": receive["loss_best"],
+            "loss_penalty_db": receive["loss_penalty"],
+            "iso_tx_penalty_db": receive["isolation_penalty"],
+            **{f"residual_{port}_pct": value for port, value in receive["residual"].items()},
+        }
+        check_residual(figures, receive["residual"])
+        return figures
 
     runs, transmit = centre_runs(folder, "tx", "ant", "rx")
-    low_run, low = edge_run(folder, "tx_e144.dat", EDGE_LOW)
-    high_run, high = edge_run(folder, "tx_e149.dat", EDGE_HIGH)
-    peak = max(np.max(np.abs(run.stack(("tx_p", "tx_n")))) for run in runs + [low_run, high_run])
-    return {
+    edges = {key: edge_run(folder, key) for key in EDGES}
+    peak = max(np.max(np.abs(run.stack(("tx_p", "tx_n")))) for run in runs + [run for run, _ in edges.values()])
+    figures = {
         "loss_db": transmit["loss"],
-        "iso_db": min(transmit["isolation"], low["isolation"], high["isolation"]),
+        "iso_db": min([transmit["isolation"]] + [edge["isolation"] for _, edge in edges.values()]),
         "iso_centre_db": transmit["isolation"],
-        "iso_2400_db": low["isolation"],
-        "iso_2483_db": high["isolation"],
-        "loss_2400_db": low["loss"],
-        "loss_2483_db": high["loss"],
+        **{f"iso_{key}_db": edge["isolation"] for key, (_, edge) in edges.items()},
+        **{f"loss_{key}_db": edge["loss"] for key, (_, edge) in edges.items()},
         "loss_best_db": transmit["loss_best"],
+        "loss_penalty_db": transmit["loss_penalty"],
+        "iso_penalty_db": transmit["isolation_penalty"],
+        **{f"residual_{port}_pct": value for port, value in transmit["residual"].items()},
         "feedthrough_ant_dbm": transmit["feedthrough_loss_port"],
         "feedthrough_rx_dbm": transmit["feedthrough_isolation_port"],
         "vpeak_tx_v": peak,
     }
+    check_residual(figures, transmit["residual"])
+    return figures

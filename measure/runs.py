@@ -25,12 +25,14 @@ class Run:
         self.signals = signals
         self.step = (time[-1] - time[0]) / (len(time) - 1)
 
-    def tail(self, length):
+    def tail(self, length, before=0.0):
         count = round(length / self.step)
-        if count > len(self.time):
-            raise MeasureError(f"{self.name}: the {length * 1e9:.2f} ns window is longer than the "
+        skip = round(before / self.step)
+        if count + skip > len(self.time):
+            raise MeasureError(f"{self.name}: the {(length + before) * 1e9:.2f} ns window is longer than the "
                                f"{(self.time[-1] - self.time[0] + self.step) * 1e9:.2f} ns of data")
-        return Run(self.name, self.time[-count:], {key: value[-count:] for key, value in self.signals.items()})
+        part = slice(len(self.time) - count - skip, len(self.time) - skip)
+        return Run(self.name, self.time[part], {key: value[part] for key, value in self.signals.items()})
 
     def stack(self, columns):
         return np.column_stack([self.signals[column] for column in columns])
@@ -132,19 +134,23 @@ def check_window(run, tones, outputs):
                            f"{level:.1f} dB from the tone")
 
 
+def check_step(names, emfs, expected):
+    step = np.degrees(np.angle(emfs[1] / emfs[0])) % 360
+    if abs(step - expected) > 1:
+        raise MeasureError(f"the EMF phase steps {step:.2f} deg from {names[0]} to {names[1]}, "
+                           f"not {expected:g} +- 1 deg")
+
+
 def check_steps(names, emfs):
     for index in range(len(names) - 1):
-        step = np.degrees(np.angle(emfs[index + 1] / emfs[index]))
-        if abs(step - 120) > 1:
-            raise MeasureError(f"the EMF phase steps {step:.2f} deg from {names[index]} to {names[index + 1]}, "
-                               f"not 120 +- 1 deg")
+        check_step(names[index:index + 2], emfs[index:index + 2], 120)
 
 
-def check_settled(where, first, second, parts="halves"):
+def check_settled(where, first, second, parts="the halves of the window"):
     for key in first:
         if abs(first[key] - second[key]) > SETTLED_DB:
-            raise MeasureError(f"{where}: {key} differs by {abs(first[key] - second[key]):.3f} dB between the "
-                               f"{parts} of the window ({first[key]:.3f}, {second[key]:.3f}); not settled")
+            raise MeasureError(f"{where}: {key} differs by {abs(first[key] - second[key]):.3f} dB between "
+                               f"{parts} ({first[key]:.3f}, {second[key]:.3f}); not settled")
 
 
 def delivered(legs):

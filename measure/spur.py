@@ -27,7 +27,7 @@ def spur(folder):
     # the ripple period equals the window, so plain halves see opposite supply levels and alternate quarters do not
     parts = [alternate_quarters(run.time, run.stack(COLUMNS), FIN) for run in runs]
     first, second = (carrier_loss(np.array([part[side] for part in parts])) for side in (0, 1))
-    check_settled("sp_c*.dat", first, second, "alternate quarters")
+    check_settled("sp_c*.dat", first, second, "alternate quarters of the window")
 
     clock, direct, image, scale = solve(emfs, lines[:, :, 2:].reshape(3, -1))
     shape = (1 + len(SPURS), 2)

@@ -59,21 +59,24 @@ def wakeup(folder, enable_ns):
         check_window(tail, [FIN], RING[2:])
     check_steps(names, [phasor(tail.time, tail.signals["emf_p"] - tail.signals["emf_n"], FIN) for tail in tails])
 
-    # settling
+    # settling; a wake-up in the last windows cannot be told from the settled state
     loss, isolation = window_figures(runs)
+    ended = "so the run ended before the wake-up could be measured"
     for name, values in (("loss", loss), ("isolation", isolation)):
         reference = values[-REFERENCE_WINDOWS:]
         change = abs(reference[:2].mean() - reference[2:].mean())
         if change > SETTLED_DB:
             raise MeasureError(f"wk_c*.dat: {name} still moves by {change:.3f} dB over the last "
-                               f"{REFERENCE_WINDOWS} windows; the runs end before the circulator has settled")
+                               f"{REFERENCE_WINDOWS} windows, {ended}")
     settled_loss = loss[-REFERENCE_WINDOWS:].mean()
     good = (isolation >= ISOLATION_MIN) & (np.abs(loss - settled_loss) <= LOSS_BAND)
-    if not good[-1]:
-        raise MeasureError(f"the circulator never settles: the last window has {isolation[-1]:.2f} dB isolation "
-                           f"and {loss[-1]:.2f} dB loss")
     failing = np.nonzero(~good)[0]
     first = failing[-1] + 1 if len(failing) else 0
+    if first > len(good) - REFERENCE_WINDOWS:
+        raise MeasureError(f"the circulator has not settled {REFERENCE_WINDOWS} windows before the data ends "
+                           f"({isolation[-1]:.2f} dB isolation and {loss[-1]:.2f} dB loss in the last window), "
+                           f"{ended}")
+
     enable = enable_ns * 1e-9
     settle = (first + 1) * TM - enable
     if settle <= 0:

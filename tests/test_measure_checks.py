@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from measure.plan import FIN, TM
-from test_measure_signals import (ANT, RX, TX, centre_signals, edit_run, line, measure, periods, write_ring,
-                                  write_run)
+from test_measure_signals import (ANT, RX, TX, centre_signals, edit_run, line, measure, periods, write_centre,
+                                  write_ring, write_run)
 
 
 def rewrite(path, change):
@@ -26,10 +26,14 @@ def test_missing_run(tmp_path, capsys, command):
     fails(capsys, tmp_path, "missing", command=command)
 
 
-def test_missing_centre_phase(tmp_path, capsys):
+@pytest.mark.parametrize("name, command", [("tx_c120.dat", ("ring", "--drive", "tx")),
+                                           ("tx_c180.dat", ("ring", "--drive", "tx")),
+                                           ("rx_c180.dat", ("ring", "--drive", "ant"))])
+def test_missing_centre_phase(tmp_path, capsys, name, command):
     write_ring(tmp_path)
-    (tmp_path / "tx_c120.dat").unlink()
-    fails(capsys, tmp_path, "tx_c120.dat", "missing")
+    write_centre(tmp_path, prefix="rx")
+    (tmp_path / name).unlink()
+    fails(capsys, tmp_path, name, "missing", command=command)
 
 
 @pytest.mark.parametrize("garble, words", [
@@ -70,8 +74,21 @@ def test_zeroed_input(tmp_path, capsys, zeroed, words):
 
 
 def test_phase_step(tmp_path, capsys):
-    write_ring(tmp_path, thetas=(0, 120, 237))
+    write_ring(tmp_path, thetas=(0, 120, 237, 180))
     fails(capsys, tmp_path, "tx_c120.dat", "tx_c240.dat", "117.00", "120 +- 1")
+
+
+@pytest.mark.parametrize("theta, step", [(181.5, "181.50"), (178.6, "178.60"), (0, "0.00")])
+def test_fourth_phase_step(tmp_path, capsys, theta, step):
+    write_ring(tmp_path, thetas=(0, 120, 240, theta))
+    fails(capsys, tmp_path, "tx_c000.dat", "tx_c180.dat", step, "180 +- 1")
+
+
+def test_fourth_phase_within_a_degree(tmp_path, capsys):
+    write_ring(tmp_path, thetas=(0.5, 120.2, 240.1, 181.2))
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
+    assert code == 0, errors
+    assert figures["residual_ant_pct"] == pytest.approx(0, abs=1e-3)
 
 
 def test_second_tone(tmp_path, capsys):
@@ -85,13 +102,14 @@ def test_second_tone(tmp_path, capsys):
     fails(capsys, tmp_path, "tx_c120.dat", "second line", "2.5521 GHz", "-30.5 dB")
 
 
-def test_unsettled_centre_window(tmp_path, capsys):
+@pytest.mark.parametrize("theta, phase, drift", [(120, "c120", 0.02), (180, "c180", 0.04)])
+def test_unsettled_centre_window(tmp_path, capsys, theta, phase, drift):
     write_ring(tmp_path)
     time = periods(12)
-    signals = centre_signals(time, 120, {**TX, **ANT, **RX})
+    signals = centre_signals(time, theta, {**TX, **ANT, **RX})
     for column in ("ant_p", "ant_n"):
-        signals[column] = signals[column] * (1 + 0.02 * (time - 4 * TM) / (8 * TM))
-    write_run(tmp_path / "tx_c120.dat", time, signals)
+        signals[column] = signals[column] * (1 + drift * (time - 4 * TM) / (8 * TM))
+    write_run(tmp_path / f"tx_{phase}.dat", time, signals)
     fails(capsys, tmp_path, "tx_c*.dat", "loss", "halves", "not settled")
 
 
@@ -99,10 +117,10 @@ def test_unsettled_edge_window(tmp_path, capsys):
     write_ring(tmp_path)
 
     def drift(data, header):
-        data[:, header.index("rx_p")] *= 1 + 0.03 * data[:, 0] / data[-1, 0]
+        data[:, header.index("rx_p")] *= 1 + 0.1 * data[:, 0] / data[-1, 0]
 
-    edit_run(tmp_path / "tx_e149.dat", drift)
-    fails(capsys, tmp_path, "tx_e149.dat", "isolation", "not settled")
+    edit_run(tmp_path / "tx_e2483.dat", drift)
+    fails(capsys, tmp_path, "tx_e2483.dat", "isolation", "not settled")
 
 
 def test_no_folder(monkeypatch, capsys):

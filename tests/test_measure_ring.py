@@ -25,9 +25,9 @@ def test_transmit_figures(tmp_path, capsys):
     assert figures["loss_db"] == pytest.approx(-decibels(worst), abs=0.01)
     assert figures["loss_best_db"] == pytest.approx(-decibels(best), abs=0.01)
     assert figures["iso_centre_db"] == pytest.approx(-decibels(leak), abs=0.01)
-    assert figures["loss_2400_db"] == pytest.approx(edge_loss, abs=0.01)
+    assert figures["loss_2399_db"] == pytest.approx(edge_loss, abs=0.01)
     assert figures["loss_2483_db"] == pytest.approx(edge_loss, abs=0.01)
-    assert figures["iso_2400_db"] == pytest.approx(edge_isolation, abs=0.01)
+    assert figures["iso_2399_db"] == pytest.approx(edge_isolation, abs=0.01)
     assert figures["iso_2483_db"] == pytest.approx(edge_isolation, abs=0.01)
     assert figures["iso_db"] == pytest.approx(min(-decibels(leak), edge_isolation), abs=0.01)
     feedthrough = (abs(ANT["ant_p"][0]) ** 2 + abs(ANT["ant_n"][0]) ** 2) / 100
@@ -43,7 +43,7 @@ def test_image_sign_matters_in_the_transmit_case():
 
 
 def test_vector_names_and_measured_phases(tmp_path, capsys):
-    write_ring(tmp_path, thetas=(10, 130.5, 250.3), vector_names=True)
+    write_ring(tmp_path, thetas=(10, 130.5, 250.3, 190.7), vector_names=True)
     code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
     assert code == 0, errors
     assert figures["loss_db"] == pytest.approx(-decibels(worst_over_phase(ANT)[0]), abs=0.01)
@@ -62,7 +62,7 @@ def test_receive_figures(tmp_path, capsys):
     assert figures["iso_tx_db"] == pytest.approx(-decibels(worst_over_phase(RX)[1]), abs=0.01)
 
 
-@pytest.mark.parametrize("worst", ["centre", "2400", "2483"])
+@pytest.mark.parametrize("worst", ["centre", "2399", "2483"])
 def test_isolation_takes_the_worst_of_centre_and_edges(tmp_path, capsys, worst):
     quiet = {**EDGE, "rx_p": 0.004, "rx_n": -0.003}
     loud = {**EDGE, "rx_p": 0.12, "rx_n": -0.1}
@@ -70,10 +70,10 @@ def test_isolation_takes_the_worst_of_centre_and_edges(tmp_path, capsys, worst):
     if worst != "centre":
         terms.update({"rx_p": (0.0005, 0.002, 0.001), "rx_n": (0.0003, -0.002, 0.0015)})
     write_centre(tmp_path, terms=terms)
-    write_edges(tmp_path, low=loud if worst == "2400" else quiet, high=loud if worst == "2483" else quiet)
+    write_edges(tmp_path, low=loud if worst == "2399" else quiet, high=loud if worst == "2483" else quiet)
     code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
     assert code == 0, errors
-    values = {key: figures[f"iso_{key}_db"] for key in ("centre", "2400", "2483")}
+    values = {key: figures[f"iso_{key}_db"] for key in ("centre", "2399", "2483")}
     assert min(values, key=values.get) == worst
     assert figures["iso_db"] == values[worst]
 
@@ -97,8 +97,10 @@ def test_command_line(tmp_path):
 
 
 def test_ngspice_output(tmp_path, capsys):
-    deck = Path(__file__).parent / "cases" / "resistive_ring.sp"
-    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True)
+    case = (Path(__file__).parent / "cases" / "resistive_ring.sp").read_text()
+    deck = tmp_path / "resistive_ring.sp"
+    deck.write_text(case.replace("foreach phase 000 120 240\n", "foreach phase 000 120 240 180\n"))
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True)
     code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "ant")
     assert code == 0, errors
 
@@ -111,3 +113,98 @@ def test_ngspice_output(tmp_path, capsys):
     assert figures["loss_db"] == pytest.approx(-decibels(received / AVAILABLE), abs=0.01)
     assert figures["loss_best_db"] == pytest.approx(figures["loss_db"], abs=0.01)
     assert figures["iso_tx_db"] == pytest.approx(-decibels(transmitted / AVAILABLE), abs=0.01)
+
+
+def charged_worst(terms, charges, loss):
+    theta = np.linspace(0, 2 * np.pi, 7200, endpoint=False)
+    legs = np.array([abs(direct * np.exp(1j * theta) + image * np.exp(-1j * theta))
+                     for _, direct, image in terms.values()])
+    charge = np.array([charges[column] for column in terms])[:, None]
+    if loss:
+        return -decibels(np.min(np.sum(np.maximum(legs - charge, 0) ** 2, axis=0)) / 100 / AVAILABLE)
+    return -decibels(np.max(np.sum((legs + charge) ** 2, axis=0)) / 100 / AVAILABLE)
+
+
+def port_norm(values):
+    return np.sqrt(sum(abs(value) ** 2 for value in values))
+
+
+def test_second_order_term_is_charged_to_the_isolation(tmp_path, capsys):
+    # at 0, 120 and 240 deg a term in 2 theta looks like the image term, and at 180 deg it does not
+    receive = {column: (clock, 1.5 * direct, 1.5 * image) for column, (clock, direct, image) in RX.items()}
+    extra = {"rx_p": 0.002, "rx_n": -0.002}
+    write_centre(tmp_path, terms={**TX, **ANT, **receive},
+                 unmodelled=[(column, 2, value) for column, value in extra.items()])
+    write_edges(tmp_path)
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
+    assert code == 0, errors
+
+    theta = np.linspace(0, 2 * np.pi, 7200, endpoint=False)
+    true = -decibels(np.max(sum(abs(direct * np.exp(1j * theta) + image * np.exp(-1j * theta)
+                                    + extra[column] * np.exp(2j * theta)) ** 2
+                                for column, (_, direct, image) in receive.items())) / 100 / AVAILABLE)
+    seen = {column: (clock, direct, image + extra[column]) for column, (clock, direct, image) in receive.items()}
+    uncharged = charged_worst(seen, {column: 0 for column in seen}, loss=False)
+    expected = charged_worst(seen, {column: abs(value) for column, value in extra.items()}, loss=False)
+    assert uncharged > true + 0.3
+    assert expected < true
+    assert figures["iso_centre_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["iso_penalty_db"] == pytest.approx(uncharged - expected, abs=0.01)
+    assert figures["residual_rx_pct"] == pytest.approx(
+        100 * port_norm([2 * value for value in extra.values()])
+        / (port_norm([term[1] for term in seen.values()]) + port_norm([term[2] for term in seen.values()])), abs=0.01)
+    assert figures["loss_db"] == pytest.approx(-decibels(worst_over_phase(ANT)[0]), abs=0.01)
+    assert figures["loss_penalty_db"] == pytest.approx(0, abs=1e-3)
+    assert figures["residual_ant_pct"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("drive", ["tx", "ant"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_third_order_term_is_charged_to_the_loss(tmp_path, capsys, drive, sign):
+    # a term in 3 theta is +1 at 0, 120 and 240 deg, where it joins the clock term, and -1 at 180 deg
+    extra = {"ant_p": sign * 0.002, "ant_n": -sign * 0.0016j}
+    if drive == "tx":
+        write_centre(tmp_path, unmodelled=[(column, 3, value) for column, value in extra.items()])
+        write_edges(tmp_path)
+        loss_port, terms = "ant", ANT
+    else:
+        receive = {"ant_p": (0, LEG / 2, 0), "ant_n": (0, -LEG / 2, 0), "rx_p": ANT["ant_p"], "rx_n": ANT["ant_n"],
+                   "tx_p": RX["rx_p"], "tx_n": RX["rx_n"]}
+        extra = {"rx_p": extra["ant_p"], "rx_n": extra["ant_n"]}
+        write_centre(tmp_path, prefix="rx", terms=receive,
+                     unmodelled=[(column, 3, value) for column, value in extra.items()])
+        loss_port, terms = "rx", {"rx_p": ANT["ant_p"], "rx_n": ANT["ant_n"]}
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", drive)
+    assert code == 0, errors
+
+    expected = charged_worst(terms, {column: abs(value) for column, value in extra.items()}, loss=True)
+    uncharged = -decibels(worst_over_phase(terms)[0])
+    assert figures["loss_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["loss_penalty_db"] == pytest.approx(expected - uncharged, abs=0.01)
+    assert figures["loss_penalty_db"] > 0.1
+    assert figures[f"residual_{loss_port}_pct"] == pytest.approx(
+        100 * port_norm([2 * value for value in extra.values()])
+        / (port_norm([term[1] for term in terms.values()]) + port_norm([term[2] for term in terms.values()])), abs=0.01)
+
+
+def test_residual_over_the_limit_fails(tmp_path, capsys):
+    extra = {"rx_p": 0.0025, "rx_n": 0.002j}
+    write_centre(tmp_path, unmodelled=[(column, 3, value) for column, value in extra.items()])
+    write_edges(tmp_path)
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
+    assert code == 1
+    residual = 100 * port_norm([2 * value for value in extra.values()]) / (
+        port_norm([term[1] for term in RX.values()]) + port_norm([term[2] for term in RX.values()]))
+    assert residual > 10
+    assert figures["residual_rx_pct"] == pytest.approx(residual, abs=0.01)
+    assert f"{residual:.1f}% of |A| + |B| at rx" in errors
+    assert "10% limit" in errors
+
+
+def test_residual_under_the_limit_passes(tmp_path, capsys):
+    extra = {"rx_p": 0.0015, "rx_n": 0.0012j}
+    write_centre(tmp_path, unmodelled=[(column, 3, value) for column, value in extra.items()])
+    write_edges(tmp_path)
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
+    assert code == 0, errors
+    assert 7 < figures["residual_rx_pct"] < 10

@@ -1,7 +1,7 @@
 import numpy as np
 
 from measure.__main__ import main
-from measure.plan import EDGE_HIGH, EDGE_LOW, FIN, FM, TM
+from measure.plan import EDGES, FIN, FM, TM
 from measure.ring import solve, swept
 from measure.runs import delivered
 
@@ -42,11 +42,13 @@ def emf_signals(time, frequency, emf):
     return {"emf_p": line(time, frequency, emf / 2), "emf_n": line(time, frequency, -emf / 2)}
 
 
-def centre_signals(time, theta, terms):
+def centre_signals(time, theta, terms, unmodelled=()):
     rotor = np.exp(1j * np.radians(theta))
     signals = emf_signals(time, FIN, 2 * LEG * rotor)
     for column, (clock, direct, image) in terms.items():
         signals[column] = line(time, FIN, clock + direct * rotor + image / rotor)
+    for column, order, value in unmodelled:
+        signals[column] = signals[column] + line(time, FIN, value * rotor ** order)
     return signals
 
 
@@ -54,9 +56,9 @@ def edge_signals(time, tone, gains, tx_scale=1.0):
     emf = 2 * LEG * np.exp(0.7j)
     signals = emf_signals(time, tone, emf)
     for column, gain in gains.items():
-        # image and clock lines sit one to three bins of a half window from the tone
+        # image, clock and second-order lines one or two bins of the window from the tone
         signals[column] = (line(time, tone, gain * emf / 2) + line(time, 6 * FM - tone, 0.2 * gain * np.conj(emf))
-                           + line(time, 3 * FM, 0.004))
+                           + line(time, 3 * FM, 0.004) + line(time, 2 * tone - 3 * FM, 0.01 * gain * emf ** 2))
     signals["tx_p"], signals["tx_n"] = tx_scale * signals["emf_p"] / 2, tx_scale * signals["emf_n"] / 2
     return signals
 
@@ -68,18 +70,18 @@ def settle_in(time, signals, lead):
     return signals
 
 
-def write_centre(folder, prefix="tx", thetas=(0, 120, 240), terms=None, vector_names=False):
+def write_centre(folder, prefix="tx", thetas=(0, 120, 240, 180), terms=None, unmodelled=(), vector_names=False):
     time = periods(12)
-    for theta, phase in zip(thetas, ("c000", "c120", "c240")):
-        signals = settle_in(time, centre_signals(time, theta, terms or {**TX, **ANT, **RX}), 4 * TM)
-        write_run(folder / f"{prefix}_{phase}.dat", time, signals, vector_names)
+    for theta, phase in zip(thetas, ("c000", "c120", "c240", "c180")):
+        signals = centre_signals(time, theta, terms or {**TX, **ANT, **RX}, unmodelled)
+        write_run(folder / f"{prefix}_{phase}.dat", time, settle_in(time, signals, 4 * TM), vector_names)
 
 
 def write_edges(folder, low=EDGE, high=EDGE, vector_names=False, tx_scale=1.0):
-    time = periods(55)
-    for name, tone, gains in (("tx_e144.dat", EDGE_LOW, low), ("tx_e149.dat", EDGE_HIGH, high)):
+    for (key, (tone, window)), gains in zip(EDGES.items(), (low, high)):
+        time = periods(round(1.5 * window / TM) + 6)
         signals = edge_signals(time, tone, gains, tx_scale)
-        write_run(folder / name, time, settle_in(time, signals, 6 * TM), vector_names)
+        write_run(folder / f"tx_e{key}.dat", time, settle_in(time, signals, 6 * TM), vector_names)
 
 
 def write_ring(folder, **options):

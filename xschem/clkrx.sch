@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {drawn by xschem/generate/gen.py from the size tables in cells.py; edit those and rerun} -400 -400 0 0 0.25 0.25 {}
 T {self-biased receiver on the gated rail vddr} -20 -290 0 0 0.3 0.3 {}
 T {x2 and x1 drive two equal chains, cross-coupled at both levels} -20 -260 0 0 0.3 0.3 {}
 T {clk and clkb clamped low while rx_on is low} -20 -230 0 0 0.3 0.3 {}

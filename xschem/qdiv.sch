@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {drawn by xschem/generate/gen.py from the size tables in cells.py; edit those and rerun} -400 -400 0 0 0.25 0.25 {}
 T {latch a on clk gives i, latch b on clkb gives q} -20 -290 0 0 0.3 0.3 {}
 T {div_run low opens latch a and pulls aq low, latch b then copies it} -20 -260 0 0 0.3 0.3 {}
 T {latch b carries the same stacks with its run devices held on} -20 -230 0 0 0.3 0.3 {}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {drawn by xschem/generate/gen.py from the size tables in cells.py; edit those and rerun} -400 -400 0 0 0.25 0.25 {}
 T {out = in and en, from vdrv_sw} -20 -260 0 0 0.3 0.3 {}
 T {M13 holds out at vss while en is low} -20 -230 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -100 0 0 {name=p1 lab=in}
