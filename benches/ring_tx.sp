@@ -56,15 +56,16 @@ foreach th 000 120 240 180
 end
 
 * band edges, one tone each; the window holds whole periods of the tone and of fm. The settle check compares
-* it with the window half its length earlier, so the lead holds that half window and 13 to 14 ns of settling
+* it with the window half its length earlier, so the lead holds that half window and 28 ns of settling, which
+* the slow corners need before isolations near 50 dB hold to 0.05 dB
 alterparam theta = 0
 foreach edge 2399 2483
   if $edge = 2399
     alterparam ftx = 2.398958333333e9
-    let tstop = 24n + 16*tmc
+    let tstop = 38n + 16*tmc
   else
     alterparam ftx = 2.482666666667e9
-    let tstop = 28n + 25*tmc
+    let tstop = 43n + 25*tmc
   end
   reset
   tran $&tstepc $&tstop 0 5p
