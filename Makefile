@@ -3,6 +3,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF_CONFIG := signoff/dipring.toml
 JOBS ?=
 
@@ -13,7 +14,7 @@ CORE_MAGIC := build/extracted/rfcore.spice
 CORE_JOINED := build/layout/rfcore_joined.spice
 
 .PHONY: all setup build netlists layout extraction main test clock-corners clock-mismatch clock-mismatch-slow \
-	clock-mismatch-fast ring-mismatch-fast crossed iip3 rf-resistance clean
+	clock-mismatch-fast ring-mismatch-fast crossed iip3 rf-resistance plot clean
 
 all: build main
 
@@ -50,6 +51,10 @@ $(CORE_MAGIC): $(CORE_GDS) spice/rfcore.spice $(NETLISTS)
 
 $(CORE_JOINED): $(CORE_MAGIC) layout/join_fingers.py
 	$(PYTHON) layout/join_fingers.py $< $@
+
+# the layout picture in the README
+plot: $(CORE_GDS)
+	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/rfcore_layout.png
 
 main: build
 	signoff sim $(SIGNOFF_CONFIG) ring_tx --corner tt --samples 0

@@ -20,8 +20,8 @@ Serious findings
    * - D1
      - The I quad at TX with Q lagging sends the TX power to RX (TX to ANT -11.5 dB, TX to RX -5.3 dB).
      - ``swquad_rx`` takes I and ``swquad_tx`` takes Q; each straight pair closes on the true phase.
-     - ``ring_tx`` and ``ring_rx`` at every corner. The planted fault that swaps I and Q is not built yet
-       (pending key ``faults``).
+     - ``ring_tx`` and ``ring_rx`` at every corner, and the planted fault ``iq_swapped``, which swaps I and Q
+       where the ring connects the phases to the core and must fail ``receive_loss``.
    * - D2
      - Three 0 dBm tones at once reach 0.67 V per leg and forward-bias the off switches.
      - One 0 dBm tone a run: the centre at three phases and each edge alone.
@@ -55,7 +55,8 @@ Serious findings
      - A whole CI run was estimated at 30 to 185 minutes.
      - Short centre windows, faults on short benches, per-run CPU time recorded.
      - ``ring_tx`` prints ngspice's analysis time after every run and ``wakeup`` prints the CPU time of every
-       phase (``cpu_c000_s``). The timed extracted runs wait for the drawn core (pending key ``layout``).
+       phase (``cpu_c000_s``). With the core drawn and its fingers joined, one ``ring_tx`` and one ``wakeup`` run
+       at tt took as long extracted as on the schematic (``doc/notes/layout-rfcore.rst``).
 
 Minor findings
 --------------
@@ -105,10 +106,11 @@ Minor findings
      - ``ring_tx`` at ``ss_hot`` with the full swing.
    * - D21
      - Ten mismatch samples cannot reach 3 sigma.
-     - ``make clock-mismatch``, 200 samples of ``clockchain`` at tt; the mismatch of the receiver's duty
-       cycle at the slow corners is not run.
+     - ``make clock-mismatch``, ``make clock-mismatch-slow`` and ``make clock-mismatch-fast``, 200 samples of
+       ``clockchain`` each at tt, ss_cold and ff_hot (A7).
    * - D22
-     - The upper edge tone is 2.483 GHz, 3.3 MHz above the band.
+     - The edge tones lie on grids commensurate with fm, now 2.3990 GHz (47 fm/16) and 2.4827 GHz (76 fm/25),
+       1.0 MHz below and 2.7 MHz above the band.
      - Stated in the README.
 
 Second review
@@ -125,9 +127,10 @@ Second review
    * - R1
      - Leaves extracted one by one leave the core's own wiring (drivers to quads, quads to capacitors)
        out of every check; 3 ohm in each switch costs about 1 dB of centre isolation.
-     - The assembled core is to be one analog configuration with its own DRC, LVS and extraction, and
-       its extracted netlist is to be used in ``ring_tx``, ``wakeup`` and ``spur`` at every corner.
-     - Not built yet: the core is not drawn (pending key ``layout``).
+     - The assembled core is one drawn cell, ``rfcore``, with its own analog configuration, and its
+       extracted netlist is simulated in every bench of the whole circulator.
+     - ``signoff/rfcore.toml`` (DRC, LVS, the joined extraction and ``rfcore_pdown``), and every bench of
+       ``signoff/dipring.toml`` on the extracted core at every corner.
    * - R2
      - ready can rise before the circulator has settled while the wake-up time still passes.
      - The wake-up measurement fails the run when ready rises before loss and isolation have settled,

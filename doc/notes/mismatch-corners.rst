@@ -37,10 +37,11 @@ smallest of the four gate crossings, against the 12 ps I/Q timing budget at mean
 Each phase's crossing moves with a sigma of 2.3 to 2.4 ps at ss_cold and 1.6 to 1.7 ps at ff_hot. At ss_cold the
 budget is missed: mean plus three sigma is 0.55 ps over it and three samples of 200 exceed 12 ps. The slower
 edges at the cold slow corner turn the same length and threshold mismatch into more time. The budget is the
-plan's share of the centre isolation for timing, not a row of the specification, so the miss is listed in
+share of the centre isolation set aside for timing, not a row of the specification, so the miss is listed in
 ``signoff/pending`` and was not mended. It costs centre isolation that the ten-sample rows do not reach, and the
 circulator's isolation at ss_cold (21.4 dB, extracted core) leaves 6.4 dB above the limit.
 
-``make ring-mismatch-fast`` ran ten ``ring_tx`` samples at ff_hot, the corner of the lowest centre isolation, on
-the same first-cut schematic with the three-phase bench of that cut: centre isolation 18.80 to 19.15 dB, edges
-26.9 to 29.1 dB, loss 3.48 to 3.51 dB, I-to-Q spacing 303.1 to 310.4 ps.
+``make ring-mismatch-fast`` ran ten ``ring_tx`` samples at ff_hot, the corner of the lowest centre isolation. On
+the first-cut schematic with the three-phase bench of that cut the centre isolation read 18.80 to 19.15 dB, the
+edges 26.9 to 29.1 dB, the loss 3.48 to 3.51 dB and the I-to-Q spacing 303.1 to 310.4 ps. On the extracted core
+with the four-phase bench the centre isolation read 18.58 to 19.03 dB.

@@ -1,0 +1,33 @@
+The drawn RF core
+=================
+
+``layout/rfcore.tcl`` draws ``rfcore`` (367.5 by 202.6 um, 74,466 um2) with the kit's Magic generators, and
+``signoff run signoff/rfcore.toml`` finds no DRC violation and an LVS match (96 devices and 20 ports). This note
+records what the capacitance extraction does not show and what the extraction costs.
+
+Device count and simulation time
+--------------------------------
+
+Magic extracts 758 transistors, one a finger. ``layout/join_fingers.py`` joins them into the 63 of the schematic,
+keeping all 210 extracted capacitors. On the same machine and load, at tt, one ``ring_tx`` run (four centre
+phases and the two edges, before the edge leads were lengthened) took 257 s of ngspice analysis time on the
+extracted core against 254 s on the schematic, and one ``wakeup`` phase 197 to 199 s of CPU time against 197
+to 211 s. The extracted core therefore costs nothing measurable, well inside the 1.5 times that the CI budget
+allows.
+
+Ring-node capacitance
+---------------------
+
+Magic's capacitance to vss of each ring node, p and n legs, in fF: rx 37.7 and 46.0, tx 37.2 and 54.4, ant 26.4
+and 28.3, m 22.1 and 24.9, s1 20.2 and 19.3, s2 17.4 and 12.9. About 19 fF of the tx and rx figures is the quad's
+own drain blocks, and the rest is the TopMetal1 runs of a_n and the links to the middle row, which the lower
+series resistance needed. Every node but s1 and s2 is over the 20 fF budget of wiring a node, and tx and rx are unbalanced by up
+to 17 fF between their legs. The centre isolation on the extracted core lies between 0.23 dB below (tt, 20.19
+against 20.42 dB) and 0.82 dB above (ss_cold) the schematic's, and the worst, at ff_hot, is 0.17 dB lower (18.75
+against 18.92 dB), so the shunt capacitors of the cells were not retuned.
+
+Gate routes
+-----------
+
+The I and Q driver chains are mirror images. The extracted gate nets are gi 186.18 fF and gq 185.67 fF (0.3%
+apart), gib 191.94 fF and gqb 191.66 fF (0.15%), against the 2% budget.

@@ -9,45 +9,67 @@ a switch quad at each end with two cascaded lattice cells between them, switched
 four lattice cells are identical, and their shunt capacitors absorb the switch parasitics.
 
 ```
-  clk_in ─► clkrx ─clk,clkb─► qdiv ─I,Ib,Q,Qb─► swdrv ×4 (hdr) ─► swquad_rx (I), swquad_tx (Q)
-  en ─► seq ─ rx_on, div_run, drv_en, ready          clk_i ◄─ buffered tap of I
-  tx ──┬── lattice ── ant ── lattice ──┬── rx
-       └── swquad_tx ─ lattice ─ lattice ─ swquad_rx ┘
+  clk_in ─► clkrx ─clk,clkb─► qdiv ─I,Ib,Q,Qb─┐          clk_i ◄─ buffered tap of I
+  en ─► seq ─ rx_on, div_run, drv_en, ready    │
+                         rfcore (drawn) ───────▼────────────────────────────────────
+                         hdr ─► swdrv ×4 ─► swquad_tx (Q), swquad_rx (I); latcap ×4
+  tx ──┬── cell ── ant ── cell ──┬── rx          cell = coil2 (outside the core) + latcap
+       └── swquad_tx ─ cell ─ cell ─ swquad_rx ┘
 ```
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/dipring.toml` on the schematic: every leaf cell
-as transistors with estimated wire loads and bottom plates, the coils as the lumped `coil2` model, the
-sequencer as RTL in co-simulation (as kit transistors in `pdown`), and no layout. The corners are tt (1.2 V,
-27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 70 C) and ff_hot (1.32 V, 70 C), with both supplies at the
-corner voltage, and mismatch is ten fixed-seed samples at tt.
+Every figure in the first table comes from one whole `signoff run signoff/dipring.toml` on the extracted core:
+`rfcore` as Magic's capacitance extraction of its layout with the fingers joined, the receiver and divider as
+transistors from their schematics, the coils as the lumped `coil2` model with estimated leads, and the
+sequencer as RTL in co-simulation (as kit transistors in `pdown`). signoff labels these rows "met on the
+schematic" because `clkrx`, `qdiv` and the kit cells have no layout; its notes list those cells, and `rfcore` is
+not among them. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 70 C) and ff_hot
+(1.32 V, 70 C), with both supplies at the corner voltage, and mismatch is ten fixed-seed samples at tt.
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| TX-to-ANT loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.39 dB | 3.57 dB | ss_hot |
-| TX-to-RX isolation, 2.400 / 2.450 / 2.483 GHz | >= 15 dB | 34.8 / 20.5 / 35.1 dB | 18.9 dB (2.450 GHz) | ff_hot |
-| TX-to-RX isolation with mismatch, 10 samples | >= 15 dB | | 20.3 dB | tt sample 3 |
-| ANT-to-RX loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.40 dB | 3.60 dB | ss_hot |
-| wake-up, en to settled loss and isolation and ready | <= 150 ns | 65.3 ns | 68.1 ns | ss_cold |
+| TX-to-ANT loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.38 dB | 3.63 dB | ss_hot |
+| TX-to-RX isolation, 2.3990 / 2.450 / 2.4827 GHz | >= 15 dB | 34.0 / 20.2 / 33.4 dB | 18.7 dB (2.450 GHz) | ff_hot |
+| TX-to-RX isolation with mismatch, 10 samples | >= 15 dB | | 19.9 dB | tt sample 6 |
+| ANT-to-RX loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.38 dB | 3.63 dB | ss_hot |
+| wake-up, en to settled loss and isolation and ready | <= 150 ns | 65.3 ns | 69.3 ns | ss_cold |
 | power-down current, equal and split supplies | <= 4 uA | | 1.28 uA | ff_hot |
-| active power from vdd and vdrv | <= 20 mW | 8.24 mW | | |
-| ANT spur from 20 mVpp at fm/64 on vdrv, worst phase | <= -35 dBc | -57.8 dBc | -50.7 dBc | ss_cold |
+| active power from vdd and vdrv | <= 20 mW | 7.71 mW | | |
+| ANT spur from 20 mVpp at fm/64 on vdrv, worst phase | <= -35 dBc | -59.8 dBc | -54.2 dBc | ss_cold |
 | clock receiver start-up to full swing and 45 to 55% duty | <= 60 ns | 11.0 ns | 15.3 ns | ss_hot |
-| phase margin of the receiver's self-bias loop | >= 45 deg | 113 deg | 109 deg | ff_hot |
-| TX-to-ANT IIP3, two -10 dBm tones (stretch) | >= +12 dBm | +34.6 dBm | | |
+| phase margin of the receiver's self-bias loop | >= 45 deg | 113.1 deg | 108.8 deg | ff_hot |
+| TX-to-ANT IIP3, two tones (stretch) | >= +12 dBm | not taken | | |
 | sequencer reset test, unknown outputs | 0 | 0 | | Icarus |
+| drawn core: DRC errors, LVS, power-down current (`signoff/rfcore.toml`) | 0, match, <= 4 uA | | 0, match, 0.40 uA | ff_hot |
 
-The clock chain's own bench (`clockchain`, receiver, divider and four drivers into both quads) reads the spread
-of the four gate crossings against the 12 ps I/Q timing budget. `make clock-corners` gave 1.08 ps at tt and at most
-2.67 ps (ff_hot) on the schematic. In `make clock-mismatch`, 200 fixed-seed mismatch
-samples at tt on the schematic, the spread ran from 0.35 to 11.27 ps (sigma 2.03 ps), each phase's crossing
-moved with a sigma of 1.8 to 1.9 ps, and the mean spread was 4.44 ps, so mean plus three sigma is 10.5 ps. The duty cycles of I and Q stayed within 48.96 to 50.29%.
+The same benches on the schematic (`signoff sim signoff/dipring.toml ring_tx ring_rx spur pdown --schematic`,
+every corner) give the core's wiring its cost. The schematic leaves hold no wire loads, so this schematic has
+no wiring inside the core at all.
 
-The IIP3 figure is taken at one drive level, and the 3:1 slope of the intermodulation against drive has not been
-checked yet. The real-number model, the sequencer's flow and its bench
-around the model, the drawn core and the planted faults are not built yet; `signoff/pending` lists them with
-every row they leave open.
+| worst over the four corners | extracted | schematic |
+|---|---|---|
+| TX-to-ANT loss | 3.63 dB (ss_hot) | 3.59 dB (ss_hot) |
+| TX-to-RX isolation | 18.75 dB (ff_hot, centre) | 18.92 dB (ff_hot, centre) |
+| ANT-to-RX loss | 3.63 dB (ss_hot) | 3.62 dB (ss_hot) |
+| ANT spur | -54.2 dBc (ss_cold) | -50.5 dBc (ss_cold) |
+| power-down current | 1.284 uA (ff_hot) | 1.285 uA (ff_hot) |
+| wake-up at tt (`signoff sim ... wakeup --corner tt`) | 65.35 ns | 65.34 ns |
+
+Ten mismatch samples of `ring_tx` at ff_hot, the corner of the lowest centre isolation, gave 18.58 to 19.03 dB
+on the extracted core (`make ring-mismatch-fast`).
+
+The fourth carrier phase moved the worst case by at most 0.009 dB of loss and 0.095 dB of isolation (ss_cold),
+with residuals up to 2.2% of |A| + |B| at RX against the 10% limit. The IIP3 stretch figure is not taken: between
+-10 and -3 dBm a tone the product at bin 188 rises 2.69 dB a dB and the one at 191 2.91 dB a dB, so the first
+side misses 3 +- 0.3. At -3 dBm a tone the products are -67.8 and -66.5 dBc, 30 dB above the floor of -97 to -98
+dBc that the one-tone run shows, and the intercept read there would be +30.3 dBm.
+
+Runs outside CI, each recorded in `doc/notes/`: the crossed corners (`make crossed`, nothing failed), mismatch at
+ss_cold and ff_hot (`make clock-mismatch-slow` and `-fast`, where the 12 ps I/Q timing budget is missed at
+ss_cold), and the wiring resistance of the core's switch paths (`make rf-resistance`). The real-number model, the
+sequencer's flow and its bench around the model, the power-up run, two of the four planted faults and the
+datasheet are not built yet; `signoff/pending` lists them with every row they leave open.
 
 ## Ports
 
@@ -75,15 +97,14 @@ plus and minus one.
 |---|---|---|
 | `swquad` | xschem leaf | four sg13_lv_nmos switches of 240 um at 0.13 um, body at vss (3.0 ohm at tt, 4.3 ohm at ss and 70 C) |
 | `latcap` | xschem leaf | two cross arms of 0.8 pF, each two cap_cmim of 16.2 um with their plates swapped, and 58 fF end shunts |
-| `coil2` | SPICE model | two windings of 3.3 nH, k = 0.7, series R for Q = 15 at 2.45 GHz; not drawn |
-| `lattice` | SPICE | `coil2` and `latcap` with bottom-plate and route estimates |
-| `nonrecip` | SPICE | Q quad, two lattice cells, I quad |
-| `ring` | SPICE | the two reciprocal cells and `nonrecip` |
-| `clkrx` | xschem leaf | 50 ohm rppd termination, 0.49 pF coupling, self-biased inverter with a 20 kohm rppd feedback resistor, two equal cross-coupled chains to `clk` and `clkb`, 96 um header, outputs clamped low while off |
-| `qdiv` | xschem leaf | static master and slave latches with clocked NMOS and PMOS write, reset by `div_run`, aligned output pairs |
 | `swdrv` | xschem leaf | NAND enable gate and three inverters (taper 2.6, 2.7, 3.5) into about 1 pF of switch gates, vdd-domain pull-down |
 | `hdr` | xschem leaf | 384 um sg13_lv_pmos header from vdrv, its gate driven from vdrv, 15 pF cap_cmim on the rail |
-| `clocks` | SPICE | `clkrx`, `qdiv`, one `hdr`, four `swdrv`, a kit buffer tap of I for the sequencer and equal dummy buffers on Ib, Q and Qb |
+| `rfcore` | SPICE, drawn | two `swquad`, four `latcap`, `hdr` and four `swdrv`; its layout is `layout/rfcore.tcl` |
+| `coil2` | SPICE model | two windings of 3.3 nH, k = 0.7, series R for Q = 15 at 2.45 GHz; not drawn |
+| `ring` | SPICE | the four lattice coils around `rfcore`, with the estimated coil leads |
+| `clkrx` | xschem leaf | 50 ohm rppd termination, 0.49 pF coupling, self-biased inverter with a 20 kohm rppd feedback resistor, two equal cross-coupled chains to `clk` and `clkb`, 96 um header, outputs clamped low while off |
+| `qdiv` | xschem leaf | static master and slave latches with clocked NMOS and PMOS write, reset by `div_run`, aligned output pairs |
+| `clocks` | SPICE | `clkrx`, `qdiv`, a kit buffer tap of I for the sequencer and equal dummy buffers on Ib, Q and Qb, with route estimates |
 | `seq` | SystemVerilog | two-flop enable synchroniser, 4-bit count, phase register, latch clock gate; `drv_en` 34 and `ready` 50 cycles after en |
 | `dipring` | SPICE | `dipring_analog` (`clocks` and `ring`) and the sequencer |
 
@@ -93,19 +114,42 @@ cell end a shunt capacitor, so a node with a quad sees one cell end plus the qua
 cells sees two cell ends. With the shunts in place the arms were re-tuned, by transients of the ring with the real
 switches and ideal gate drive, to 3.3 nH windings (5.6 nH an arm) and 0.8 pF cross capacitors for the best
 worst-phase isolation at 2.45 GHz. The centre isolation is the hard point of the design; the band edges sit
-15 dB or more above it.
+8 dB or more above it (ff_hot: 27.1 dB at the edges, 18.7 dB at the centre).
 
-The leaf schematics `clkrx`, `qdiv`, `swdrv` and `hdr` are drawn by `xschem/generate/gen.py` from the size tables
-in `xschem/generate/cells.py`, which carry each size's reason. Estimated wire loads and cap_cmim bottom plates
-are in the SPICE levels, so that the leaves remain the LVS reference of a later layout.
+The leaf schematics are xschem files kept by hand, each size's reason beside its device, and they hold no wire
+loads, so that they are the LVS reference of the layout. The core's wiring comes from its extraction. Outside the
+core, the SPICE levels carry estimates of the coil leads, the phase routes and the clock taps.
+
+## Layout
+
+![rfcore layout](doc/rfcore_layout.png)
+
+The picture is made by `make plot` (`layout/plot.py`) from the built GDS.
+
+`rfcore` holds the two switch quads, the four drivers with the header, and the capacitors of all four lattice
+cells; the coils stay outside as lumped models, so every ring node is a pin on TopMetal2 at the edge of the core.
+It is drawn by one Magic script, `layout/rfcore.tcl`, with the kit's device generators, and measures
+367.5 um by 202.6 um (74,466 um2). The switch quads sit at the upper corners, each switch split in two halves in
+the order M1 M3 M2 M4 over M4 M2 M3 M1, so that the straight and cross pairs share one centroid. Every finger
+has a full-length Metal3 tooth, and the drains and sources rise through via stacks to TopMetal1 and TopMetal2,
+where the ring nodes run. The lattice capacitors fill the rows between and below the quads, each cross arm split
+in two with its plates swapped. The I and Q driver chains below are mirror images about the core's centre line,
+so the extracted gate routes of I and Q differ by 0.3% in capacitance, and the header's 15 pF sits under them.
+
+Magic extracts every gate finger as a device of its own (758 in the core). `layout/join_fingers.py` joins each
+transistor's parallel fingers into one instance with their finger count and summed junction areas and keeps
+every extracted capacitor, which gives the 63 transistors of the schematic. `signoff/rfcore.toml` checks DRC,
+LVS, that joined netlist against the schematic and Magic's capacitance, and the core's power-down current, and
+`signoff/dipring.toml` simulates the same netlist in every bench. `doc/notes/layout-rfcore.rst` records the
+wiring resistance and capacitance of the ring nodes.
 
 ## Interface rules
 
 - en must be low while vdd ramps, because the sequencer has no power-on reset of its own.
 - vdd and vdrv are independent within 1.08 to 1.32 V.
 - ready rises once the circulator has settled; the `wakeup` bench fails if it rises earlier.
-- The upper band-edge test tone is 2.483 GHz, 3.3 MHz above the band, because the edge tones must lie on the
-  fm/49 grid.
+- The band-edge test tones are 2.3990 GHz (47 fm/16) and 2.4827 GHz (76 fm/25), 1.0 MHz below and 2.7 MHz
+  above the band, because each must be commensurate with fm in a short window.
 
 ## Verification
 
@@ -114,39 +158,56 @@ in `measure/` (Python with numpy). Loss and isolation are the power delivered to
 available power of a 0 dBm source, one tone a run. At 2.45 GHz = 3 fm the conjugate image of the carrier
 folds onto the carrier, so each output is C + A e^{j theta} + B e^{-j theta} in the carrier phase theta. Three
 runs at 0, 120 and 240 degrees give C (clock feedthrough), A and B exactly, and loss and isolation are the
-worst over every carrier phase. The measurement fails on a missing, garbled, zeroed or unsettled run, on a
-phase step other than 120 +- 1 degrees and on a second tone.
+worst over every carrier phase. A fourth run at 180 degrees is predicted from the other three. Its residual
+bounds what the model in theta misses, so half of it is charged to each leg at the worst phase (against the
+loss and against the isolation) and printed, and a residual above 10% of |A| + |B| at a port fails the run.
+The measurement also fails on a missing, garbled, zeroed or unsettled run, on a phase step other than 120 or
+180 +- 1 degrees and on a second tone.
 
 | bench | what it runs | figures |
 |---|---|---|
-| `ring_tx` | TX at the centre at three phases (25 ns each), then 2.400 and 2.483 GHz alone (75 ns each) | `loss_db`, `iso_db`, `power_mw`, duty cycles and I-to-Q spacing of the gates, `vpeak_tx_v` |
-| `ring_rx` | ANT at the centre at three phases | `loss_db`, `iso_tx_db` |
+| `ring_tx` | TX at the centre at four phases (25 ns each), then 2.3990 and 2.4827 GHz alone (57.6 and 73.6 ns) | `loss_db`, `iso_db`, residuals and their penalties, `power_mw`, duty cycles and I-to-Q spacing of the gates, `vpeak_tx_v` |
+| `ring_rx` | ANT at the centre at four phases | `loss_db`, `iso_tx_db`, residuals and their penalties |
 | `wakeup` | en at 5 ns through the co-simulated sequencer, three phases, each in its own ngspice process | `wakeup_ns`, `settle_ns`, `ready_ns` |
 | `spur` | TX centre tone with a 20 mVpp square wave at fm/64 on vdrv, three phases, 64 Tm window | `spur_dbc` |
-| `pdown` | en low, sequencer as kit transistors, vdd and vdrv equal and split to 1.08 and 1.32 V | `current_ua` |
+| `pdown` | en low, sequencer as kit transistors, vdd and vdrv equal and split to 1.08 and 1.32 V | `current_ua`, the worst of the three |
+| `rfcore_pdown` | the core alone, drv_en low, supplies equal and split | `current_ua` |
 | `clkrx_start` | receiver loaded by the divider, rx_on rising | `startup_ns`, `duty_pct` |
 | `clkrx_loop` | loop gain of the self-bias resistor loop by two-port injection | `pm_deg`, `ugf_hz` |
-| `iip3` | two -10 dBm tones at 189 and 190 of fm/64 | `iip3_dbm` |
-| `clockchain` | receiver, divider and four drivers into both quads | gate crossing skews, `spread_ps`, overlaps, duty cycles, supply power |
+| `iip3` | two tones at 189 and 190 of fm/64 at -10 and -3 dBm a tone, then the upper tone alone | `iip3_dbm` where the IM3 slope is 3 +- 0.3, the slopes, the floor at the IM3 bins |
+| `clockchain` | receiver, divider and the core's drivers into both quads, ring nodes terminated | gate crossing skews, `spread_ps`, overlaps, duty cycles, supply power |
 | `seq_reset` | the Icarus reset test of the sequencer | `unknown_outputs` |
+| `rf_path` | each switch path of the core held on at ss_hot, on Magic's resistance extraction and on the schematic | wiring resistance of each path |
 
 The sequencer runs as its RTL through ngspice's d_cosim with Icarus, behind input bridges at mid-vdd with 1 ps
 delays and kit buffer cells at every output. Icarus cannot step back when ngspice rejects a step after a digital
 event. It then holds its own time until ngspice passes it again, so such an event moves by less than one
 rejected step (a few ps). The `wakeup` bench prints the count of these events for every run.
 
+Two planted faults check that the configurations catch a designer's slip. `iq_swapped` swaps I and Q where the
+ring connects the phases to the core and must fail `receive_loss`; `latcap_cross_small` draws one lattice cross
+capacitor 15.2 um square and must fail LVS. Each is a patch in `tests/faults/` that signoff applies to a copy.
+
 ## Building and testing
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Icarus Verilog, Yosys, Python 3
-with numpy and pytest, and the sign-off command `signoff`. Only `SIGNOFF PASS`, the last line of a whole
-`signoff run`, is signed off; any other verdict leaves the rows listed in `signoff/pending` open.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic, Icarus Verilog, Yosys,
+Python 3 and the sign-off command `signoff`; `make` installs numpy and pytest with pip on first use. Only
+`SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; any other verdict leaves the rows listed in
+`signoff/pending` open.
 
 | command | what it does |
 |---|---|
-| `make` | builds every netlist and the sequencer from source, then runs the circulator at the typical corner and prints its loss and isolation |
-| `make build` | builds every netlist, the sequencer's co-simulation image and its kit-cell netlist, and nothing else |
-| `make test` | the measurement's unit tests and the sequencer's Icarus tests |
+| `make` | builds everything from source, then runs the circulator on the extracted core at the typical corner and prints its loss and isolation (about 12 s to build, then about 5 CPU minutes) |
+| `make build` | the leaf netlists, the sequencer's co-simulation image and kit-cell netlist, the core's layout, its extraction and the joined netlist |
+| `make layout` | the core's GDS in `build/layout/rfcore.gds` |
+| `make test` | the measurement's and the finger joining's unit tests and the sequencer's Icarus tests |
 | `make clock-corners` | the clock chain's gate crossings and overlaps at every corner |
-| `make clock-mismatch` | 200 mismatch samples of the clock chain |
+| `make clock-mismatch`, `clock-mismatch-slow`, `clock-mismatch-fast` | 200 mismatch samples of the clock chain at tt, ss_cold and ff_hot |
+| `make ring-mismatch-fast` | ten mismatch samples of `ring_tx` at ff_hot |
+| `make crossed` | every block's shortest bench at the crossed corners of `corners/crossed.toml`, and the clock chain with split supplies |
+| `make rf-resistance` | Magic's resistance extraction of the core, `rf_path`, and `ring_tx` at ss_hot on that netlist |
 | `make iip3` | the two-tone intercept at the typical corner |
-| `signoff run signoff/dipring.toml` | every bench at every corner against the specification's limits |
+| `signoff run signoff/dipring.toml` | every bench at every corner against the specification's limits, on the extracted core |
+| `signoff run signoff/rfcore.toml` | the core's DRC, LVS, extraction and power-down current |
+
+`JOBS="-j N"` limits the cores that the long make targets use.
