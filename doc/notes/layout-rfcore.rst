@@ -31,3 +31,22 @@ Gate routes
 
 The I and Q driver chains are mirror images. The extracted gate nets are gi 186.18 fF and gq 185.67 fF (0.3%
 apart), gib 191.94 fF and gqb 191.66 fF (0.15%), against the 2% budget.
+
+Wiring resistance
+-----------------
+
+The capacitance extraction that every bench simulates has no wire resistance, so ``make rf-resistance``
+extracts the core once more with Magic's resistance extraction (``corners/rf.toml``). Its ``rf_path`` bench
+holds each of the eight switch paths on through the core's own drivers at ss_hot and forces a few mV from the
+tx or rx pin to the s1 or s2 pin, on that netlist and on the schematic's quads. The difference is the wiring in
+series with each path: 0.60 to 0.68 ohm, against the budget of 0.5 ohm a path, on an on-resistance of 3.49 ohm.
+The n legs carry the most (0.68 ohm on the straight n paths), and the geometry alone accounts for 0.42 to
+0.46 ohm at the kit's typical via resistances.
+
+One ``ring_tx`` at ss_hot on the resistance extraction, its four centre phases measured by ``measure.ring`` with
+the same settle and residual checks, read 4.12 dB loss and 22.75 dB centre isolation, against 3.63 dB and
+22.63 dB on the capacitance extraction. The loss rises by 0.49 dB and stays under the 6.0 dB limit; the
+isolation does not fall. The centre runs took about 13 minutes each on the resistance extraction, against about
+half a minute on the joined capacitance extraction, so the whole-circuit benches keep the capacitance
+extraction and this run is repeated whenever the layout changes. The missed resistance budget is listed in
+``signoff/pending``.
