@@ -43,10 +43,10 @@ series with each path: 0.60 to 0.68 ohm, against the budget of 0.5 ohm a path, o
 The n legs carry the most (0.68 ohm on the straight n paths), and the geometry alone accounts for 0.42 to
 0.46 ohm at the kit's typical via resistances.
 
-One ``ring_tx`` at ss_hot on the resistance extraction, its four centre phases measured by ``measure.ring`` with
-the same settle and residual checks, read 4.12 dB loss and 22.75 dB centre isolation, against 3.63 dB and
-22.63 dB on the capacitance extraction. The loss rises by 0.49 dB and stays under the 6.0 dB limit; the
-isolation does not fall. The centre runs took about 13 minutes each on the resistance extraction, against about
-half a minute on the joined capacitance extraction, so the whole-circuit benches keep the capacitance
-extraction and this run is repeated whenever the layout changes. The missed resistance budget is listed in
-``signoff/pending``.
+One whole ``ring_tx`` at ss_hot on the resistance extraction read 4.11 dB loss, 22.75 dB centre isolation and
+38.3 and 38.8 dB at the band edges, against 3.63, 22.63, 53.6 and 47.8 dB on the capacitance extraction. The
+loss rises by 0.49 dB and stays under the 6.0 dB limit, the centre isolation does not fall, and the edges lose
+9 to 15 dB but stay 15 dB above the centre. Each centre run took about 13 minutes on the resistance
+extraction (about two hours for the bench), against about half a minute on the joined capacitance extraction,
+so the whole-circuit benches keep the capacitance extraction and this run is repeated whenever the layout
+changes. The missed resistance budget is listed in ``signoff/pending``.

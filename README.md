@@ -59,8 +59,8 @@ no wiring inside the core at all.
 Ten mismatch samples of `ring_tx` at ff_hot, the corner of the lowest centre isolation, gave 18.58 to 19.03 dB
 on the extracted core (`make ring-mismatch-fast`). The benches simulate the capacitance extraction. Magic's
 resistance extraction puts 0.60 to 0.68 ohm of wiring in series with each switch path, over the 0.5 ohm budget,
-and the four centre phases of `ring_tx` at ss_hot on that netlist read 4.12 dB loss and 22.75 dB isolation
-(`make rf-resistance`).
+and `ring_tx` at ss_hot on that netlist reads 4.11 dB loss, 22.75 dB centre isolation and 38.3 dB at the
+lower edge (`make rf-resistance`).
 
 The fourth carrier phase moved the worst case by at most 0.009 dB of loss and 0.095 dB of isolation (ss_cold),
 with residuals up to 2.2% of |A| + |B| at RX against the 10% limit. The IIP3 stretch figure is not taken: between
