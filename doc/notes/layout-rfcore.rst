@@ -50,3 +50,12 @@ loss rises by 0.49 dB and stays under the 6.0 dB limit, the centre isolation doe
 extraction (about two hours for the bench), against about half a minute on the joined capacitance extraction,
 so the whole-circuit benches keep the capacitance extraction and this run is repeated whenever the layout
 changes. The missed resistance budget is listed in ``signoff/pending``.
+
+The resistance extraction keeps one device a finger, so part of that difference is the finger model, not the
+wiring. ``ring_tx`` at ss_hot on Magic's capacitance extraction with one device a finger read 3.72 dB loss and
+22.88 dB centre isolation, against 3.63 and 22.63 dB with the fingers joined. Against that run the wiring alone
+costs 0.40 dB of loss and 0.13 dB of isolation. The redraw cut the switch-path wiring from 0.98 to 0.68 ohm but
+the loss that the wiring costs rose from 0.21 to 0.40 dB, so resistance outside the eight switch paths (the
+lattice capacitors' runs or the gate routes), which ``rf_path`` does not see, carries part of it; it has not
+been located. Magic extracts its typical sheet and via resistances at every corner, so ss_hot's worst-case
+resistance does not reach the wires, and the figures above are typical wiring at a slow, hot device corner.
