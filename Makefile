@@ -26,7 +26,7 @@ build/.setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 	@touch $@
 
-build: setup netlists seq layout extraction
+build: setup netlists seq layout extraction model
 
 netlists: $(NETLISTS)
 
@@ -96,3 +96,4 @@ clean:
 
 include mk/seq.mk
 include mk/rf.mk
+include mk/model.mk

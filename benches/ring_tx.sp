@@ -6,7 +6,8 @@ dipring ring_tx: TX to ANT loss and TX to RX isolation at the centre (four carri
 .include $ROOT/benches/inc/circulator.inc
 .include $ROOT/benches/inc/held.inc
 .include $ROOT/benches/inc/drive_tx.inc
-.param atx=0.4472
+.param atx=0.4472 edges=1
+.csparam edgesc={edges}
 
 .control
 set wr_singlescale
@@ -58,21 +59,23 @@ end
 * band edges, one tone each; the window holds whole periods of the tone and of fm. The settle check compares
 * it with the window half its length earlier, so the lead holds that half window and 28 ns of settling, which
 * the slow corners need before isolations near 50 dB hold to 0.05 dB
-alterparam theta = 0
-foreach edge 2399 2483
-  if $edge = 2399
-    alterparam ftx = 2.398958333333e9
-    let tstop = 38n + 16*tmc
-  else
-    alterparam ftx = 2.482666666667e9
-    let tstop = 43n + 25*tmc
+if edgesc > 0
+  alterparam theta = 0
+  foreach edge 2399 2483
+    if $edge = 2399
+      alterparam ftx = 2.398958333333e9
+      let tstop = 38n + 16*tmc
+    else
+      alterparam ftx = 2.482666666667e9
+      let tstop = 43n + 25*tmc
+    end
+    reset
+    tran $&tstepc $&tstop 0 5p
+    rusage time
+    linearize
+    wrdata tx_e{$edge}.dat emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
+    destroy all
   end
-  reset
-  tran $&tstepc $&tstop 0 5p
-  rusage time
-  linearize
-  wrdata tx_e{$edge}.dat emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
-  destroy all
 end
 .endc
 .end

@@ -3,30 +3,32 @@
 * tx to ant to rx; the branch from rx back to tx runs through the core's quads and
 * the cells a and b.
 
+.param coil_lw=3.3n coil_k=0.7 coil_q=15 lead_c=5f
+
 .subckt ring tx_p tx_n ant_p ant_n rx_p rx_n i ib q qb drv_en vdd vdrv vss
 
 * reciprocal cells
-xcoil_ta tx_p tx_n ant_p ant_n coil2 lw=3.3n k=0.7 q=15
-xcoil_ar ant_p ant_n rx_p rx_n coil2 lw=3.3n k=0.7 q=15
+xcoil_ta tx_p tx_n ant_p ant_n coil2 lw={coil_lw} k={coil_k} q={coil_q}
+xcoil_ar ant_p ant_n rx_p rx_n coil2 lw={coil_lw} k={coil_k} q={coil_q}
 
 * non-reciprocal branch
-xcoil_a s1_p s1_n m_p m_n coil2 lw=3.3n k=0.7 q=15
-xcoil_b m_p m_n s2_p s2_n coil2 lw=3.3n k=0.7 q=15
+xcoil_a s1_p s1_n m_p m_n coil2 lw={coil_lw} k={coil_k} q={coil_q}
+xcoil_b m_p m_n s2_p s2_n coil2 lw={coil_lw} k={coil_k} q={coil_q}
 
 xcore tx_p tx_n ant_p ant_n rx_p rx_n s1_p s1_n m_p m_n s2_p s2_n
 + i ib q qb drv_en vdd vdrv vss rfcore
 
-* coil leads to the core's pins, 5f an end
-cw_txp tx_p vss 5f
-cw_txn tx_n vss 5f
-cw_antp ant_p vss 10f
-cw_antn ant_n vss 10f
-cw_rxp rx_p vss 5f
-cw_rxn rx_n vss 5f
-cw_s1p s1_p vss 5f
-cw_s1n s1_n vss 5f
-cw_mp m_p vss 10f
-cw_mn m_n vss 10f
-cw_s2p s2_p vss 5f
-cw_s2n s2_n vss 5f
+* coil leads to the core's pins, lead_c an end
+cw_txp tx_p vss {lead_c}
+cw_txn tx_n vss {lead_c}
+cw_antp ant_p vss {2*lead_c}
+cw_antn ant_n vss {2*lead_c}
+cw_rxp rx_p vss {lead_c}
+cw_rxn rx_n vss {lead_c}
+cw_s1p s1_p vss {lead_c}
+cw_s1n s1_n vss {lead_c}
+cw_mp m_p vss {2*lead_c}
+cw_mn m_n vss {2*lead_c}
+cw_s2p s2_p vss {lead_c}
+cw_s2n s2_n vss {lead_c}
 .ends ring

@@ -1,0 +1,18 @@
+MODEL_SOURCES := model/circulator.sv model/centre_tb.sv
+
+.PHONY: model model-params
+
+model: build/model/centre
+
+# verilator runs the model some hundred times faster than icarus, with the same samples
+build/model/centre: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	verilator --binary --timing -O3 -Wno-fatal -j 2 --top-module centre_tb -Mdir build/model/obj -o ../centre \
+		$(MODEL_SOURCES) > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+	@test -x $@
+
+# the typical corner's parameters for the sequencer's bench, from the model bench's own block runs
+model-params: build
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --out build/signoff/model-params
+	{ echo "# written by make model-params: the model bench's block runs at tt, with the core as signoff simulates it"; \
+	  cat build/signoff/model-params/spec/model/tt/model.params; } > tests/cases/model_tt.params
