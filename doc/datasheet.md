@@ -1,0 +1,170 @@
+# dipring datasheet
+
+dipring is a hard RF macro on IHP SG13G2 that lets the transmitter and the receiver of a 2.45 GHz RFID reader
+share one antenna. It is a passive switched all-pass circulator: TX power flows to ANT, the antenna's signal
+flows to RX, and TX is held 15 dB or more away from RX across 2.40 to 2.48 GHz with no trim. The ring is
+balanced, with three differential ports of 50 ohm a leg. It takes a 1.633 GHz clock, divides it into four
+phases at fm = 816.7 MHz, and switches one branch of the ring with NMOS quads. One enable pin starts it, and
+a ready pin reports when it has settled.
+
+## Block diagram
+
+```
+  clk_in ─► clkrx ─clk,clkb─► qdiv ─I,Ib,Q,Qb─┐          clk_i ◄─ buffered tap of I
+  en ─► seq ─ rx_on, div_run, drv_en, ready    │
+                         rfcore (drawn) ───────▼────────────────────────────────────
+                         hdr ─► swdrv ×4 ─► swquad_tx (Q), swquad_rx (I); latcap ×4
+  tx ──┬── cell ── ant ── cell ──┬── rx          cell = coil2 (outside the core) + latcap
+       └── swquad_tx ─ cell ─ cell ─ swquad_rx ┘
+```
+
+Two branches of the ring are first-order lattice all-pass cells of -90 degrees at 2.45 GHz. The third branch,
+from RX back to TX, holds a switch quad at each end and two such cells between them. The quad at RX switches on
+the leading phase I and the quad at TX on Q, a quarter of a modulation period later, so a signal entering the
+branch from RX is multiplied by a square wave twice with a delay that makes the branch non-reciprocal. The four
+lattice cells are identical, each a coupled coil pair (k = 0.7, Q = 15) and two cross capacitors of 0.8 pF,
+with shunt capacitors at every cell end that absorb the switch parasitics.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| tx_p, tx_n | in | transmitter, 50 ohm a leg |
+| ant_p, ant_n | inout | antenna, 50 ohm a leg |
+| rx_p, rx_n | out | receiver, 50 ohm a leg |
+| clk_in | in | 1.633 GHz sine, terminated on chip in 50 ohm |
+| en | in | enable, 1.2 V CMOS, asynchronous; also clears the sequencer while low |
+| ready | out | high once loss and isolation have settled |
+| vdd | supply | receiver, divider and sequencer |
+| vdrv | supply | switch drivers, behind an on-chip header |
+| vss | ground | substrate and all returns |
+
+The RF pins sit at 0 V DC through their terminations and must not be driven with a DC level.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| vdd | 1.08 | 1.20 | 1.32 | V |
+| vdrv, independent of vdd | 1.08 | 1.20 | 1.32 | V |
+| junction temperature | -20 | 27 | 70 | C |
+| TX drive, available power of each tone | | 0 | 0 | dBm |
+| clk_in frequency (2 fm, with fin = 3 fm) | | 1.6333 | | GHz |
+| clk_in level from 50 ohm | | 0 | | dBm |
+| source and load impedance, each leg | | 50 | | ohm |
+
+## Electrical characteristics
+
+Over the operating conditions at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
+70 C) and ff_hot (1.32 V, 70 C), both supplies at the corner voltage, 0 dBm at TX. "Extracted" figures
+simulate the drawn RF core as extracted from its layout (`rfcore`, capacitance extraction with the fingers
+joined), with the clock receiver and divider as transistors from their schematics, the coils as the lumped
+`coil2` model and the sequencer as RTL in co-simulation. They come from the whole `signoff run
+signoff/dipring.toml` that CI makes; "model" figures come from the real-number model at the typical corner's
+parameters (see `doc/model.md`). A carrier-phase figure is the worst over the phase of the TX carrier against
+the clock.
+
+| parameter | conditions | min | typ | max | unit | source, run |
+|---|---|---|---|---|---|---|
+| TX-to-ANT insertion loss | 2.45 GHz, worst carrier phase | 3.38 | 3.38 | 3.63 | dB | extracted, ring_tx |
+| TX-to-ANT insertion loss | 2.3990 GHz | 3.28 | 3.28 | 3.49 | dB | extracted, ring_tx |
+| TX-to-ANT insertion loss | 2.4827 GHz | 3.36 | 3.38 | 3.64 | dB | extracted, ring_tx |
+| ANT-to-RX insertion loss | 2.45 GHz, worst carrier phase | 3.38 | 3.38 | 3.63 | dB | extracted, ring_rx |
+| TX-to-RX isolation | 2.45 GHz, worst carrier phase | 18.75 | 20.19 | 22.63 | dB | extracted, ring_tx |
+| TX-to-RX isolation | 2.3990 GHz | 27.1 | 34.0 | 53.6 | dB | extracted, ring_tx |
+| TX-to-RX isolation | 2.4827 GHz | 27.2 | 33.4 | 47.8 | dB | extracted, ring_tx |
+| TX-to-RX isolation with mismatch | 2.45 GHz, 10 fixed-seed samples at tt, typ the mean | 19.94 | 20.23 | 20.61 | dB | extracted, ring_tx |
+| wake-up time | en rising to settled loss and isolation and ready | 64.0 | 65.3 | 69.3 | ns | extracted, wakeup |
+| settling time | en rising to settled loss and isolation | 46.4 | 48.9 | 53.8 | ns | extracted, wakeup |
+| active power | vdd and vdrv, circulating | 5.84 | 7.71 | 10.15 | mW | extracted, ring_tx |
+| power-down current | en low, ff_hot, worst of equal and split supplies | | | 1.28 | uA | transistors, pdown |
+| spur at ANT | 20 mVpp square at fm/64 on vdrv, worst carrier phase | -61.1 | -59.8 | -54.2 | dBc | extracted, spur |
+| lines at fin - 2fm and fin + 2fm at ANT | 0.817 and 4.083 GHz, worst carrier phase | | -19.3, -17.9 | | dBc | model, tt |
+| line at fin + 4fm at ANT | 5.717 GHz | | -19.3 | | dBc | model, tt |
+| lines at fin - 2fm and fin + 2fm at RX | | | -14.0, -13.5 | | dBc | model, tt |
+| clock receiver start-up | to full swing and 45 to 55% duty | 8.6 | 11.0 | 15.3 | ns | schematic, clkrx_start |
+| duty cycle of I and Q at the switch gates | | 49.1 | 49.5 | 50.7 | % | extracted, ring_tx |
+| I-to-Q spacing at the switch gates | Tm/4 = 306.1 ps | 306.2 | 306.9 | 308.7 | ps | extracted, ring_tx |
+| switch on-resistance | one switch, gate at vdrv, 0 V across | 2.58 | 2.59 | 3.47 | ohm | extracted, model bench's block run |
+| TX-to-ANT IIP3 (stretch) | two tones at 189 and 190 fm/64, tt | | not taken | | dBm | extracted, iip3 |
+
+The min and max columns are the least and greatest of the four corners; typ is tt. The power-down current is
+specified at ff_hot alone. The IIP3 stretch figure is not taken because the third-order products between -10 and
+-3 dBm a tone rise 2.69 and 2.91 dB a dB, outside the 3 +- 0.3 that an intercept needs; at -3 dBm a tone they
+are -67.8 and -66.5 dBc.
+
+Loss and isolation across the band, from the model at tt with the extracted-core points of ring_tx:
+
+![loss and isolation across the band](datasheet_band.png)
+
+The centre isolation is the lowest point of the band because at fin = 3 fm the quads fold the conjugate image
+of the carrier onto the carrier itself, so loss and isolation depend on the carrier's phase against the clock:
+
+![loss and isolation against carrier phase](datasheet_phase.png)
+
+## Application information
+
+### Power-up
+
+en must be low while vdd ramps. The sequencer has no power-on reset of its own, and a low en clears its every
+flop and holds rx_on, div_run, drv_en and ready low. The switch gates are then pulled to vss and the driver
+header is open, so the macro draws its power-down current, at most 1.3 uA at ff_hot. vdd and vdrv may ramp in
+either order.
+
+### Clock input
+
+clk_in takes a sine at 2 fm = 1.6333 GHz from a 50 ohm source at 0 dBm, for a carrier at fin = 3 fm = 2.45 GHz.
+The input is terminated on chip in 50 ohm and AC-coupled into a self-biased inverter, whose bias sets the 50%
+duty cycle that the I/Q timing depends on. The clock receiver runs only while en is high, and its outputs are
+clamped low while it is off. The TX carrier must be fin = 1.5 times the clk_in frequency; its phase against the
+clock is free, and every figure above is the worst over that phase.
+
+### Products of the switched branch
+
+The switched branch sends part of the TX power to fin +- 2fm and fin +- 4fm. At ANT the lines at 0.817, 4.083
+and 5.717 GHz sit 18 to 19 dB under the TX tone, and the line at 7.35 GHz (fin + 6fm) 30 dB under it. The antenna
+path therefore needs a band filter for 2.40 to 2.48 GHz between ANT and the antenna, with at least the rejection
+that the reader's emission mask asks at 0.82, 4.08 and 5.72 GHz less 18 dB. At RX the same lines are 13.5 to
+21 dB under the TX tone, where the receiver's own band filter takes them.
+
+![lines at ANT and RX](datasheet_spectrum.png)
+
+### Wake-up sequence
+
+When en rises, the sequencer powers the clock receiver and releases the divider at once (rx_on and div_run,
+about 0.7 ns after en through a glitch filter). It synchronises en in two flops on the buffered I phase
+clk_i, counts 34 clk_i cycles and raises drv_en, which closes the driver header and lets the four phases through
+to the switch gates, and then counts to the 50th cycle and raises ready. ready therefore comes 50 modulation
+periods after en, about 61 ns plus the clock's start-up, and the ring settles to within 0.5 dB of its loss and
+above 15 dB isolation about 15 ns before it. A low en clears every output at once, and en-low pulses as short
+as 1 ns clear drv_en and ready together.
+
+![wake-up](datasheet_wakeup.png)
+
+| event | after en rising, tt |
+|---|---|
+| rx_on, div_run | about 0.7 ns |
+| first clk_i edge | clock receiver and divider start-up |
+| drv_en | 34 clk_i cycles |
+| loss and isolation settled | 48.9 ns |
+| ready | 65.3 ns |
+
+### Layout
+
+![rfcore layout](rfcore_layout.png)
+
+The drawn core `rfcore`, 367.5 by 202.6 um, holds the two switch quads in common centroid, the four drivers
+as mirror images with the header, and the capacitors of all four lattice cells. The coils are placed outside it,
+and every ring node is a pin on TopMetal2 at the core's edge. Wiring adds 0.60 to 0.68 ohm in series with each
+switch path (Magic's resistance extraction, `make rf-resistance`), over the 0.5 ohm budget; with that wiring
+`ring_tx` at ss_hot reads 4.11 dB loss and 22.75 dB centre isolation, inside the limits.
+
+## Limitations
+
+- The clock receiver, divider and sequencer are not drawn; their figures come from their schematics, and the
+  sequencer from RTL and its synthesised netlist.
+- The coils are lumped models with an estimated lead capacitance of 5 fF an end; their layout is the
+  integrator's.
+- The noise of the switched ring is not simulated; ngspice has no periodic noise analysis.
+- The I/Q timing budget of 12 ps is missed at ss_cold (12.55 ps mean plus three sigma, 200 samples of the clock
+  chain), with every row still met.

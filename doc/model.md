@@ -1,0 +1,135 @@
+# dipring real-number model
+
+`model/circulator.sv` is a real-number SystemVerilog model of the circulator. It integrates the ring's node
+equations at a fixed step and is used where a transistor run would be too long: the band sweep, the spectrum,
+the duty-cycle sweep and the sequencer's testbench. It runs in Icarus and in Verilator with the same samples;
+the benches build it with Verilator (`make model`), which is some 300 times faster.
+
+## Equations
+
+The ring has twelve nodes, the six port legs and the six inner nodes of the non-reciprocal branch. With v the
+node voltages and i_c the two winding currents of coil pair c,
+
+    C dv/dt + G_sw(t) v + G_port v + sum_c A_c i_c = i_tx
+    M_c di_c/dt + R_c i_c = A_c' v
+
+where C is the core's capacitance matrix with the coil leads added on its diagonal, G_port holds 1/(50 ohm) on
+each TX, ANT and RX leg, i_tx is the Norton current of the two TX sources, A_c maps a pair's windings onto
+their end nodes (winding one from a_p to b_p, winding two from b_n to a_n), and M_c = [[L1, M], [M, L2]],
+R_c = diag(R1, R2). Each quad is a commutator of four switches. A switch conducts
+
+    g = s * g_table(v_gate(t) - (v_a + v_b) / 2)
+
+where g_table is the measured conductance against gate overdrive over the channel's mean voltage and s the
+switch's own scale. Its off capacitance is in C. Each gate is a trapezoid over one modulation period, from its
+own mid-rail rise and fall times, 10-to-90% edge times and high level, so every phase keeps its duty cycle and
+its spacing from I. The equations are integrated by second-order Gear at h = Tm/480 (2.55 ps). The switch
+overdrive is taken from the voltages extrapolated from the two previous steps, so each step is one linear
+solve of twelve unknowns.
+
+Not modelled: the charge that the gate edges couple into the ring (clock feedthrough, which the transistor
+runs show at -68 to -75 dBm at ANT), the body effect during an edge apart from what the table holds at the
+gate's high level, and the junctions' conduction on large negative swings.
+
+## Parameters
+
+The model bench makes its own block runs at the corner it is judging, through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`, so the core is the netlist that signoff simulates (the joined extraction of the layout) and
+nothing is typed in from a schematic.
+
+| parameter | block run | deck |
+|---|---|---|
+| capacitance matrix C | `rfcore` with its phases held in both states, twelve .ac drives at 2.45 GHz; a switch's own pair is taken from the state that opens it | `benches/model_core.sp` |
+| g_table, switch scales | the same held core, dc steps of +-1 mV across a closed switch against common-mode voltage; scales from the real part at the carrier | `benches/model_core.sp` |
+| gate edges, duty, I-to-Q spacing, levels | `clkrx`, `qdiv` and `rfcore` with every ring node in 50 ohm, the four gate nodes over the last periods | `benches/model_clock.sp` |
+| wake-up delays | the same run: clk_i after the divider's release, the drivers' supply after drv_en | `benches/model_clock.sp` |
+| L1, L2, M, R1, R2, lead capacitance | one `coil2` with the ring's own values, .ac at 2.45 GHz | `benches/model_coil.sp` |
+
+`model/parameters.py` reads the runs and writes the parameter file. The model refuses a file with a missing,
+repeated, unknown or unreadable entry.
+
+## Agreement with the transistors
+
+The bench `model` (`benches/circulator_model.py`) makes the block runs, runs the model at the carrier phases
+0, 120, 240 and 180 degrees, runs the transistor centre of `ring_tx` at the same four phases, and measures both
+with the same code as `ring_tx`. It prints il_error_db, the difference of the worst-phase TX-to-ANT loss, which
+the specification holds to 0.5 dB at every corner. Figures from `signoff sim signoff/dipring.toml model
+--samples 0` on the extracted core:
+
+| corner | model loss (dB) | transistor loss (dB) | il_error_db | model isolation (dB) | transistor isolation (dB) |
+|---|---|---|---|---|---|
+| tt | 3.30 | 3.38 | 0.081 | 21.42 | 20.19 |
+| ss_cold | 3.50 | 3.54 | 0.042 | 19.10 | 21.38 |
+| ss_hot | 3.54 | 3.63 | 0.091 | 19.77 | 22.63 |
+| ff_hot | 3.40 | 3.49 | 0.088 | 19.41 | 18.75 |
+
+The centre isolation agrees less well, to 2.9 dB (ss_hot), and the model reads it low at both slow corners;
+no row holds the model to it. With the planted fault that winds coil2's second winding the wrong way, the
+model's loss at tt moves from 3.30 to 13.60 dB and the transistors' from 3.38 to 13.73 dB, so the model
+follows the coil through its block run.
+
+## Records
+
+These runs are too long for CI on transistors, so they are make targets on the model at the typical corner's
+parameters, `tests/cases/model_tt.params` (written by `make model-params` from the model bench's block runs
+at tt on the extracted core). Each prints a table and writes build/records/NAME.csv.
+
+`make model-band`: loss and isolation across 2.38 to 2.52 GHz. Off the centre each tone lies on a grid of fm/64
+with a window of 64 Tm, or on the band-edge grids of `ring_tx`, and its image through the quads lands on
+another bin, so one carrier phase serves; at 2.45 GHz the image folds onto the tone and the figure is the
+worst over carrier phase.
+
+| tone (GHz) | loss (dB) | isolation (dB) |
+|---|---|---|
+| 2.3862 | 3.19 | 52.47 |
+| 2.3990 | 3.21 | 52.54 |
+| 2.4117 | 3.22 | 52.49 |
+| 2.4245 | 3.23 | 52.29 |
+| 2.4372 | 3.25 | 51.93 |
+| 2.4500 | 3.30 | 21.42 |
+| 2.4628 | 3.28 | 50.74 |
+| 2.4755 | 3.30 | 49.96 |
+| 2.4827 | 3.31 | 49.49 |
+| 2.4883 | 3.32 | 49.10 |
+| 2.5010 | 3.34 | 48.19 |
+| 2.5138 | 3.36 | 47.25 |
+
+The model puts the band-edge isolation near 50 dB, where `ring_tx` on transistors reads 34.0 and 33.4 dB at
+tt, so the model's edge isolation is not to be used as a figure of the circuit. The cause has not been run
+down. The model leaves out the gate-edge feedthrough and the junctions, and its switch table is taken at the
+gate's high level. At the centre, where the folded image dominates, the two agree to 1.2 dB at tt.
+
+`make model-spectrum`: the lines at ANT and RX up to 10 GHz for a 0 dBm tone at 2.45 GHz, each the worst over
+carrier phase, against the available TX power. The products of the switched branch sit at fin +- 2fm and
+fin +- 4fm; fin - 4fm is -fm and lands on the same line as fin - 2fm.
+
+| line | frequency (GHz) | ANT (dBc) | RX (dBc) |
+|---|---|---|---|
+| fin - 2fm and fin - 4fm | 0.817 | -19.3 | -14.0 |
+| 2 fm | 1.633 | -61.7 | -56.5 |
+| fin | 2.450 | -3.2 | -21.4 |
+| 4 fm | 3.267 | -59.2 | -54.1 |
+| fin + 2fm | 4.083 | -17.9 | -13.5 |
+| 6 fm | 4.900 | -56.1 | -52.7 |
+| fin + 4fm | 5.717 | -19.3 | -20.7 |
+| 8 fm | 6.533 | -62.5 | -56.9 |
+| fin + 6fm | 7.350 | -30.1 | -29.2 |
+| 10 fm | 8.167 | -56.5 | -53.3 |
+| fin + 8fm | 8.983 | -29.1 | -27.2 |
+| 12 fm | 9.800 | -58.0 | -55.2 |
+
+`make model-duty`: loss and isolation at 2.45 GHz, worst over carrier phase, with the duty cycle of I and Q set
+from 45 to 55% and each complement sharing its phase's edges, as the divider's outputs do.
+
+| duty of I and Q (%) | loss (dB) | isolation (dB) |
+|---|---|---|
+| 45 | 3.41 | 23.18 |
+| 47 | 3.34 | 22.13 |
+| 49 | 3.32 | 21.24 |
+| 50 | 3.32 | 21.12 |
+| 51 | 3.32 | 21.25 |
+| 53 | 3.34 | 22.11 |
+| 55 | 3.41 | 23.18 |
+
+A duty error costs loss and, in this model, raises the centre isolation slightly. The clock chain holds the
+duty to 49.3 to 51.1% over the corners (the model bench's `duty_i_pct` and `duty_q_pct`).
