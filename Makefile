@@ -14,7 +14,7 @@ CORE_MAGIC := build/extracted/rfcore.spice
 CORE_JOINED := build/layout/rfcore_joined.spice
 
 .PHONY: all setup build netlists layout extraction main test clock-corners clock-mismatch clock-mismatch-slow \
-	clock-mismatch-fast ring-mismatch-fast crossed iip3 rf-resistance plot clean
+	clock-mismatch-fast ring-mismatch-fast crossed iip3 rf-resistance powerup plot clean
 
 all: build main
 
@@ -90,6 +90,10 @@ crossed: build
 
 iip3: build
 	signoff sim $(SIGNOFF_CONFIG) iip3 --corner tt --samples 0
+
+# the deck exits non-zero when an output is high or the current is over 4 uA
+powerup: build
+	signoff sim $(SIGNOFF_CONFIG) powerup --samples 0 $(JOBS)
 
 clean:
 	rm -rf build

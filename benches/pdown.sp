@@ -6,6 +6,7 @@ dipring pdown: whole-macro supply current with en low, vdd and vdrv equal and sp
 
 .param fm={2.45e9/3} svdd={vdd} svdrv={vdrv}
 .csparam svddc={vdd}
+.csparam tclk={1/(2*fm)}
 .csparam svdrvc={vdrv}
 
 xdut tx_p tx_n ant_p ant_n rx_p rx_n clk_in rx_on div_run drv_en clk_i vdd vdrv 0 dipring_analog
@@ -42,9 +43,12 @@ foreach pair 0 1 2
     set label = vdrv_low
   end
   reset
-  tran 50p 20n
-  meas tran ivdd avg i(vvdd) from=15n to=20n
-  meas tran ivdrv avg i(vvdrv) from=15n to=20n
+
+  * whole clock periods, since the running clock puts a ripple of some 15 uA on vdd
+  tran 50p 40n
+  let from = 40n - 40*tclk
+  meas tran ivdd avg i(vvdd) from=$&from to=40n
+  meas tran ivdrv avg i(vvdrv) from=$&from to=40n
   let total_ua = -1e6*(ivdd + ivdrv)
   echo "current_{$label}_ua = $&total_ua"
   set currents = ( $currents $&total_ua )

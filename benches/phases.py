@@ -7,8 +7,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import parameters  # noqa: E402
+
 PHASES = ("000", "120", "240")
-INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)", re.I)
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
                      r"mismatched|cannot open|unable to open|undefined parameter|no such command", re.I | re.M)
 
@@ -18,14 +21,7 @@ REVERSAL = re.compile(r"^Error: time reversal \(\S+->\S+\) in Icarus Shim VPI!$"
 
 
 def inline(path):
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        match = INCLUDE.match(line)
-        if match:
-            lines += inline(ROOT / match[1])
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return lines
+    return parameters.inline(path, ROOT)
 
 
 def run(folder, template, prefix, phase):

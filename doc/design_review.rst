@@ -49,8 +49,12 @@ Serious findings
      - Power-up with en high leaves the sequencer's flops at random.
      - en must be low while the supplies ramp; every output decodes from one state register that only
        the count reaches.
-     - The Icarus reset test from random flop values. The transistor run ramping vdd with en low is not
-       built yet (pending key ``powerup``).
+     - The Icarus reset test from random flop values, and ``make powerup``: the whole macro on transistors
+       with the sequencer as kit cells, vdd and vdrv ramped from 0 V with en low, together and vdrv first.
+       Every output stays under 0.2 mV and the current reads 1.39 uA at ``ff_hot`` once the ramp ends
+       (``doc/notes/powerup.rst``). Closing the sequencer's setup timing cut the ready code to four state
+       bits, so a random state with en high starts with ready high one time in 16, not 2 in 4096
+       (``doc/notes/seq-setup-timing.rst``); the en-low rule is what holds the outputs low.
    * - D8
      - A whole CI run was estimated at 30 to 185 minutes.
      - Short centre windows, faults on short benches, per-run CPU time recorded.
@@ -88,10 +92,11 @@ Minor findings
      - ``ring_tx`` with the sequencer tap and dummies in the clock chain.
    * - D15
      - The sequencer has one clock at fm.
-     - RTL; the flow's check of unclocked endpoints is not built yet (pending key ``seq_flow``).
+     - ``seq_flow``, whose ``violations`` count unclocked and unconstrained endpoints at both corners.
    * - D16
      - One state register drives drv_en and ready, so a short en pulse clears both.
-     - Icarus sequence test with 100 ps and 1 ns en-low pulses.
+     - Icarus sequence test with 100 ps and 1 ns en-low pulses, and ``seq_bench``, which wakes the sequencer
+       around three instances of the circulator model and clears it with 20 ns, 1 ns and 3 ns en-low pulses.
    * - D17
      - The receiver's outputs are clamped low while it is off.
      - ``pdown``; ``clkrx_start``.

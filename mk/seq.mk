@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SEQ_KIT = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: seq seq-vvp seq-cells seq-test
+.PHONY: seq seq-vvp seq-cells seq-test seq-flow seq-bench
 
 seq: seq-vvp seq-cells
 
@@ -25,3 +25,12 @@ seq-test: build/seq/seq_cells.v
 	tests/seq/run.sh
 	tests/seq/run.sh --gates
 	$(PYTHON) tests/seq/test_seq_spice.py
+
+# place and route through the kit's stock flow, with slack and violations
+seq-flow:
+	bash flow/seq_flow.sh
+
+# the sequencer around three instances of the circulator model, built with Verilator
+seq-bench:
+	bash tests/seq/bench.sh
+	grep -q '^failures = 0$$' build/seq_bench/seq_bench.log

@@ -27,14 +27,14 @@ class ParameterError(Exception):
     pass
 
 
-def inline(path):
+def inline(path, root=ROOT):
     lines = []
     for line in Path(path).read_text().splitlines():
         match = INCLUDE.match(line)
         if match:
-            lines += inline(ROOT / match[1])
+            lines += inline(Path(root) / match[1], root)
         else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
+            lines.append(line.replace("$ROOT", str(root)))
     return lines
 
 

@@ -27,9 +27,12 @@ module seq (
   assign rx_on   = en_filtered;
   assign div_run = en_filtered;
 
+  // The registers' clock lags the gate's by the gate and two tree buffers,
+  // 0.44 ns at slow, which leaves room for one gate between the flops and the
+  // gate's enable. The gate decodes ready itself, so no other logic loads it.
   seq_clock_gate clock_gate (
     .clk      (clk_i),
-    .enable   (!ready),
+    .stop     ({sync[1], phase}),
     .gated_clk(gated_clock)
   );
 
@@ -61,25 +64,26 @@ module seq (
     end
 
   // output decode
-  // ready also needs the count at zero, where the gated clock freezes it, so
-  // that a flop state left at power-up seldom matches the one settled code.
-  assign drv_en = &sync & phase[1] & phase[0];
-  assign ready  = &sync & &phase & (count == 4'd0) & !carry;
+  // ready is the gate's four stop bits, all that one gate can decode in time, so a
+  // flop state left at power-up with en high matches it one time in 16.
+  assign drv_en = sync[1] & phase[1] & phase[0];
+  assign ready  = drv_en & phase[2];
 
 endmodule
 
-// synthesis puts the kit's latch-based clock-gate cell in place of this module
+// holds gated_clk low once every stop bit is high; synthesis puts a kit nand and
+// the kit's latch-based clock-gate cell in place of this module
 module seq_clock_gate (
-  input  logic clk,
-  input  logic enable,
-  output logic gated_clk
+  input  logic       clk,
+  input  logic [3:0] stop,
+  output logic       gated_clk
 );
 
   logic enable_latched;
 
   always_latch
     if (!clk)
-      enable_latched <= enable;
+      enable_latched <= !(&stop);
 
   assign gated_clk = clk & enable_latched;
 

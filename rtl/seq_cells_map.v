@@ -1,8 +1,18 @@
 module seq_clock_gate (
-  input  clk,
-  input  enable,
-  output gated_clk
+  input        clk,
+  input  [3:0] stop,
+  output       gated_clk
 );
+
+  wire enable;
+
+  sg13g2_nand4_1 decode (
+    .A(stop[0]),
+    .B(stop[1]),
+    .C(stop[2]),
+    .D(stop[3]),
+    .Y(enable)
+  );
 
   sg13g2_lgcp_1 gate (
     .CLK (clk),

@@ -34,13 +34,18 @@ not among them. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_ho
 | TX-to-RX isolation with mismatch, 10 samples | >= 15 dB | | 19.9 dB | tt sample 6 |
 | ANT-to-RX loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.38 dB | 3.63 dB | ss_hot |
 | wake-up, en to settled loss and isolation and ready | <= 150 ns | 65.3 ns | 69.3 ns | ss_cold |
-| power-down current, equal and split supplies | <= 4 uA | | 1.28 uA | ff_hot |
+| power-down current, equal and split supplies | <= 4 uA | | 1.00 uA | ff_hot |
 | active power from vdd and vdrv | <= 20 mW | 7.71 mW | | |
 | ANT spur from 20 mVpp at fm/64 on vdrv, worst phase | <= -35 dBc | -59.8 dBc | -54.2 dBc | ss_cold |
 | clock receiver start-up to full swing and 45 to 55% duty | <= 60 ns | 11.0 ns | 15.3 ns | ss_hot |
 | phase margin of the receiver's self-bias loop | >= 45 deg | 113.1 deg | 108.8 deg | ff_hot |
 | TX-to-ANT IIP3, two tones (stretch) | >= +12 dBm | not taken | | |
+| TX-to-ANT loss, real-number model against the transistors | <= 0.5 dB | 0.081 dB | 0.091 dB | ss_hot |
+| sequencer bench around the model, failures | 0 | 0 | | Verilator |
 | sequencer reset test, unknown outputs | 0 | 0 | | Icarus |
+| sequencer setup slack, slow and fast, 5% derate | >= 0 ns | | 0.108 ns | slow |
+| sequencer hold slack, slow and fast, 5% derate | >= 0 ns | | 0.124 ns | fast |
+| routed sequencer, violations | 0 | | 0 | |
 | drawn core: DRC errors, LVS, power-down current (`signoff/rfcore.toml`) | 0, match, <= 4 uA | | 0, match, 0.40 uA | ff_hot |
 
 The same benches on the schematic (`signoff sim signoff/dipring.toml ring_tx ring_rx spur pdown --schematic`,
@@ -53,7 +58,7 @@ no wiring inside the core at all.
 | TX-to-RX isolation | 18.75 dB (ff_hot, centre) | 18.92 dB (ff_hot, centre) |
 | ANT-to-RX loss | 3.63 dB (ss_hot) | 3.62 dB (ss_hot) |
 | ANT spur | -54.2 dBc (ss_cold) | -50.5 dBc (ss_cold) |
-| power-down current | 1.284 uA (ff_hot) | 1.285 uA (ff_hot) |
+| power-down current, 15 to 20 ns window | 1.284 uA (ff_hot) | 1.285 uA (ff_hot) |
 | wake-up at tt (`signoff sim ... wakeup --corner tt`) | 65.35 ns | 65.34 ns |
 
 Ten mismatch samples of `ring_tx` at ff_hot, the corner of the lowest centre isolation, gave 18.58 to 19.03 dB
@@ -68,11 +73,18 @@ with residuals up to 2.2% of |A| + |B| at RX against the 10% limit. The IIP3 str
 side misses 3 +- 0.3. At -3 dBm a tone the products are -67.8 and -66.5 dBc, 30 dB above the floor of -97 to -98
 dBc that the one-tone run shows, and the intercept read there would be +30.3 dBm.
 
+The power-down current is averaged over 40 whole periods of the running clock; the comparison with the schematic
+was made with the earlier 15 to 20 ns window, which read high (`doc/notes/pdown-window.rst`).
+
 Runs outside CI, each recorded in `doc/notes/`: the crossed corners (`make crossed`, nothing failed), mismatch at
 ss_cold and ff_hot (`make clock-mismatch-slow` and `-fast`, where the 12 ps I/Q timing budget is missed at
-ss_cold), and the wiring resistance of the core's switch paths (`make rf-resistance`). The real-number model, the
-sequencer's flow and its bench around the model, the power-up run, two of the four planted faults and the
-datasheet are not built yet; `signoff/pending` lists them with every row they leave open.
+ss_cold), the wiring resistance of the core's switch paths (`make rf-resistance`), and the power-up of the whole
+macro with en low (`make powerup`, every output low at every corner, `doc/notes/powerup.rst`). The band sweep,
+the spectrum to 10 GHz and the duty-cycle sweep are records of the real-number model (`doc/model.md`).
+`signoff/pending` lists every figure not yet met.
+
+The datasheet is `doc/datasheet.md`, and the real-number model, its parameters and its records are described in
+`doc/model.md`.
 
 ## Ports
 
@@ -181,27 +193,36 @@ The measurement also fails on a missing, garbled, zeroed or unsettled run, on a 
 | `clockchain` | receiver, divider and the core's drivers into both quads, ring nodes terminated | gate crossing skews, `spread_ps`, overlaps, duty cycles, supply power |
 | `seq_reset` | the Icarus reset test of the sequencer | `unknown_outputs` |
 | `rf_path` | each switch path of the core held on at ss_hot, on Magic's resistance extraction and on the schematic | wiring resistance of each path |
+| `model` | the model's block runs (held core, clock chain, one coil pair), the model at four carrier phases, and the transistor centre of `ring_tx` | `il_error_db`, both losses and isolations, switch on-resistance, gate duty and I-to-Q spacing |
+| `seq_bench` | the sequencer's RTL around three instances of the circulator model in Verilator, four wake-ups and clears | `failures`, `settle_ns`, `ready_ns` |
+| `seq_flow` | the sequencer through the kit's stock OpenROAD flow, routed, timed at slow and fast with a 5% derate | `setup_slack_ns`, `hold_slack_ns`, `violations` |
+| `powerup` | vdd and vdrv ramped from 0 V with en low, sequencer as kit transistors (`make powerup`) | the largest output voltage, `outputs_high`, `current_ua` |
 
 The sequencer runs as its RTL through ngspice's d_cosim with Icarus, behind input bridges at mid-vdd with 1 ps
 delays and kit buffer cells at every output. Icarus cannot step back when ngspice rejects a step after a digital
 event. It then holds its own time until ngspice passes it again, so such an event moves by less than one
 rejected step (a few ps). The `wakeup` bench prints the count of these events for every run.
 
-Two planted faults check that the configurations catch a designer's slip. `iq_swapped` swaps I and Q where the
-ring connects the phases to the core and must fail `receive_loss`; `latcap_cross_small` draws one lattice cross
-capacitor 15.2 um square and must fail LVS. Each is a patch in `tests/faults/` that signoff applies to a copy.
+Four planted faults check that the configurations catch a designer's slip. `iq_swapped` swaps I and Q where the
+ring connects the phases to the core and must fail `receive_loss`. `coil_winding_reversed` winds the second
+winding of `coil2` the wrong way, so each arm sees lw(1 - k); it moves the model's loss at tt from 3.30 to
+13.60 dB, the model still agreeing with the transistors, and must fail `receive_loss`. `ready_early` decodes
+ready one count early in `rtl/seq.sv` and must fail `sequencer_bench`. `latcap_cross_small` draws one lattice
+cross capacitor 15.2 um square and must fail LVS. Each is a patch in `tests/faults/` that signoff applies to a
+copy.
 
 ## Building and testing
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic, Icarus Verilog, Yosys,
-Python 3 and the sign-off command `signoff`; `make` installs numpy and pytest with pip on first use. Only
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic, Icarus Verilog, Verilator,
+Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Python 3 and the sign-off command `signoff`;
+`make` installs numpy and pytest with pip on first use, and `make datasheet-plots` installs matplotlib. Only
 `SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; any other verdict leaves the rows listed in
 `signoff/pending` open.
 
 | command | what it does |
 |---|---|
 | `make` | builds everything from source, then runs the circulator on the extracted core at the typical corner and prints its loss and isolation (about 12 s to build, then about 5 CPU minutes) |
-| `make build` | the leaf netlists, the sequencer's co-simulation image and kit-cell netlist, the core's layout, its extraction and the joined netlist |
+| `make build` | the leaf netlists, the sequencer's co-simulation image and kit-cell netlist, the core's layout, its extraction and the joined netlist, and the model's Verilator build |
 | `make layout` | the core's GDS in `build/layout/rfcore.gds` |
 | `make test` | the measurement's and the finger joining's unit tests and the sequencer's Icarus tests |
 | `make clock-corners` | the clock chain's gate crossings and overlaps at every corner |
@@ -210,6 +231,11 @@ Python 3 and the sign-off command `signoff`; `make` installs numpy and pytest wi
 | `make crossed` | every block's shortest bench at the crossed corners of `corners/crossed.toml`, and the clock chain with split supplies |
 | `make rf-resistance` | Magic's resistance extraction of the core, `rf_path`, and `ring_tx` at ss_hot on that netlist |
 | `make iip3` | the two-tone intercept at the typical corner |
+| `make powerup` | the power-up run at every corner; fails if an output rises or the current passes 4 uA |
+| `make seq-flow`, `make seq-bench` | the sequencer's flow and its bench around the model |
+| `make model-band`, `model-spectrum`, `model-duty` | the model's records at the typical corner's parameters |
+| `make model-params` | rewrites `tests/cases/model_tt.params` from the model bench's block runs at tt |
+| `make datasheet-plots` | the datasheet's curves, from the model's records and `ring_tx` and `wakeup` at tt |
 | `signoff run signoff/dipring.toml` | every bench at every corner against the specification's limits, on the extracted core |
 | `signoff run signoff/rfcore.toml` | the core's DRC, LVS, extraction and power-down current |
 

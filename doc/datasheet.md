@@ -77,7 +77,7 @@ the clock.
 | wake-up time | en rising to settled loss and isolation and ready | 64.0 | 65.3 | 69.3 | ns | extracted, wakeup |
 | settling time | en rising to settled loss and isolation | 46.4 | 48.9 | 53.8 | ns | extracted, wakeup |
 | active power | vdd and vdrv, circulating | 5.84 | 7.71 | 10.15 | mW | extracted, ring_tx |
-| power-down current | en low, ff_hot, worst of equal and split supplies | | | 1.28 | uA | transistors, pdown |
+| power-down current | en low, ff_hot, worst of equal and split supplies | | | 1.00 | uA | extracted, pdown |
 | spur at ANT | 20 mVpp square at fm/64 on vdrv, worst carrier phase | -61.1 | -59.8 | -54.2 | dBc | extracted, spur |
 | lines at fin - 2fm and fin + 2fm at ANT | 0.817 and 4.083 GHz, worst carrier phase | | -19.3, -17.9 | | dBc | model, tt |
 | line at fin + 4fm at ANT | 5.717 GHz | | -19.3 | | dBc | model, tt |
@@ -108,7 +108,7 @@ of the carrier onto the carrier itself, so loss and isolation depend on the carr
 
 en must be low while vdd ramps. The sequencer has no power-on reset of its own, and a low en clears its every
 flop and holds rx_on, div_run, drv_en and ready low. The switch gates are then pulled to vss and the driver
-header is open, so the macro draws its power-down current, at most 1.3 uA at ff_hot. vdd and vdrv may ramp in
+header is open, so the macro draws its power-down current, at most 1.0 uA at ff_hot (1.4 uA in the first 40 ns after a 100 ns ramp, `doc/notes/powerup.rst`). vdd and vdrv may ramp in
 either order.
 
 ### Clock input
