@@ -36,7 +36,7 @@ not among them. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_ho
 | wake-up, en to settled loss and isolation and ready | <= 150 ns | 65.3 ns | 69.3 ns | ss_cold |
 | power-down current, equal and split supplies | <= 4 uA | | 1.00 uA | ff_hot |
 | active power from vdd and vdrv | <= 20 mW | 7.71 mW | | |
-| ANT spur from 20 mVpp at fm/64 on vdrv, worst phase | <= -35 dBc | -59.8 dBc | -54.2 dBc | ss_cold |
+| ANT spur from 20 mVpp at fm/64 on vdrv, worst phase | <= -35 dBc | -59.9 dBc | -54.2 dBc | ss_cold |
 | clock receiver start-up to full swing and 45 to 55% duty | <= 60 ns | 11.0 ns | 15.3 ns | ss_hot |
 | phase margin of the receiver's self-bias loop | >= 45 deg | 113.1 deg | 108.8 deg | ff_hot |
 | TX-to-ANT IIP3, two tones (stretch) | >= +12 dBm | not taken | | |

@@ -78,7 +78,7 @@ the clock.
 | settling time | en rising to settled loss and isolation | 46.4 | 48.9 | 53.8 | ns | extracted, wakeup |
 | active power | vdd and vdrv, circulating | 5.84 | 7.71 | 10.15 | mW | extracted, ring_tx |
 | power-down current | en low, ff_hot, worst of equal and split supplies | | | 1.00 | uA | extracted, pdown |
-| spur at ANT | 20 mVpp square at fm/64 on vdrv, worst carrier phase | -61.1 | -59.8 | -54.2 | dBc | extracted, spur |
+| spur at ANT | 20 mVpp square at fm/64 on vdrv, worst carrier phase | -61.1 | -59.9 | -54.2 | dBc | extracted, spur |
 | lines at fin - 2fm and fin + 2fm at ANT | 0.817 and 4.083 GHz, worst carrier phase | | -19.3, -17.9 | | dBc | model, tt |
 | line at fin + 4fm at ANT | 5.717 GHz | | -19.3 | | dBc | model, tt |
 | lines at fin - 2fm and fin + 2fm at RX | | | -14.0, -13.5 | | dBc | model, tt |
