@@ -130,21 +130,15 @@ def test_winding_sense_changes_the_answer(tmp_path):
     assert abs(20 * np.log10(abs(ratio))) > 1.0 or abs(np.degrees(np.angle(ratio))) > 10.0
 
 
-@pytest.mark.parametrize("drop", ["cap", "coil", "driver_start"])
-def test_missing_parameter_fails(tmp_path, drop):
-    params = tmp_path / "short.params"
-    write_case(params, drop=drop)
-    done, out = simulate(tmp_path, params)
+@pytest.mark.parametrize("change", [{"drop": "cap"}, {"drop": "coil"}, {"drop": "driver_start"},
+                                    {"garble": "coil"}, {"garble": "conductance"}, {"garble": "gate_q"}])
+def test_short_or_garbled_file_fails(tmp_path, change):
+    params = tmp_path / "bad.params"
+    write_case(params, **change)
+    done, _ = simulate(tmp_path, params)
     assert done.returncode != 0
-    assert f"parameter {drop} missing" in done.stdout + done.stderr
-
-
-@pytest.mark.parametrize("garble", ["coil", "conductance", "gate_q"])
-def test_garbled_parameter_fails(tmp_path, garble):
-    params = tmp_path / "garbled.params"
-    write_case(params, garble=garble)
-    done, out = simulate(tmp_path, params)
-    assert done.returncode != 0
+    if "drop" in change:
+        assert f"parameter {change['drop']} missing" in done.stdout + done.stderr
 
 
 def test_missing_file_fails(tmp_path):
