@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,17 +10,9 @@ sys.path.insert(0, str(ROOT))
 from measure.ring import centre_runs  # noqa: E402
 from measure.runs import MeasureError  # noqa: E402
 from model import parameters  # noqa: E402
+from model.records import MODEL, simulate  # noqa: E402
 
 PHASES = ("000", "120", "240", "180")
-MODEL = ROOT / "build/model/centre"
-
-
-def run_model(folder, params, phase):
-    out = folder / f"model_c{phase}.dat"
-    done = subprocess.run([str(MODEL), f"+params={params}", f"+out={out}", f"+theta={int(phase)}"],
-                          capture_output=True, text=True)
-    if done.returncode or "FATAL" in done.stdout or not out.is_file():
-        raise SystemExit(f"model: the {phase} deg run failed\n{done.stdout}{done.stderr}")
 
 
 def run_transistors(folder):
@@ -38,8 +29,6 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     if not MODEL.is_file():
         raise SystemExit(f"model: {MODEL.relative_to(ROOT)} is not built; run make model")
-    if not MODEL.is_file():
-        raise SystemExit(f"model: {MODEL.relative_to(ROOT)} is not built; run make model")
     params = folder / "model.params"
 
     # block runs, the model at four carrier phases, and the transistors' centre runs beside them
@@ -49,7 +38,7 @@ def main():
             found = parameters.measure(folder)
             parameters.write(params, found)
             for phase in PHASES:
-                run_model(folder, params, phase)
+                simulate(folder, params, f"model_c{phase}.dat", theta=int(phase))
             transistors.result()
     except parameters.ParameterError as error:
         raise SystemExit(f"model: {error}")

@@ -31,7 +31,7 @@ def simulate(folder, params, name, tone_hz=3 * FM, theta=0, periods=9, stop=25e-
                            f"+tone_hz={tone_hz!r}", f"+stop={stop!r}", f"+periods={periods}"],
                           capture_output=True, text=True)
     if done.returncode or not out.is_file():
-        raise SystemExit(f"records: the model failed for {name}\n{done.stdout}{done.stderr}")
+        raise SystemExit(f"model: the run for {name} failed\n{done.stdout}{done.stderr}")
     return out
 
 
