@@ -12,7 +12,8 @@ dipring ring_tx: TX to ANT loss and TX to RX isolation at the centre (four carri
 .control
 set wr_singlescale
 set wr_vecnames
-save emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n xdut.xring.xcore.gi xdut.xring.xcore.gq i(vvdd) i(vvdrv)
+save emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n i(vvdd) i(vvdrv)
+save xdut.xring.xcore.gi xdut.xring.xcore.gib xdut.xring.xcore.gq xdut.xring.xcore.gqb
 
 * centre, three carrier phases and a fourth that checks the phase model
 foreach th 000 120 240 180
@@ -50,6 +51,32 @@ foreach th 000 120 240 180
     echo "duty_i_pct = $&duty_i_pct"
     echo "duty_q_pct = $&duty_q_pct"
     echo "iq_spacing_ps = $&iq_spacing_ps"
+
+    * gate edges, 10 to 90%
+    let low = 0.1*vdrvc
+    let high = 0.9*vdrvc
+    let rise_sum = 0
+    let fall_sum = 0
+    let imbalance = 0
+    foreach gate gi gib gq gqb
+      meas tran rise trig v(xdut.xring.xcore.$gate) val=$&low rise=15 targ v(xdut.xring.xcore.$gate) val=$&high rise=15 > /dev/null
+      meas tran fall trig v(xdut.xring.xcore.$gate) val=$&high fall=15 targ v(xdut.xring.xcore.$gate) val=$&low fall=15 > /dev/null
+      let rise_sum = rise_sum + rise
+      let fall_sum = fall_sum + fall
+      let gap = 200*abs(rise - fall)/(rise + fall)
+      if gap > imbalance
+        let imbalance = gap
+      end
+      let rise_ps = 1e12*rise
+      let fall_ps = 1e12*fall
+      echo "rise_{$gate}_ps = $&rise_ps"
+      echo "fall_{$gate}_ps = $&fall_ps"
+    end
+    let gate_rise_ps = 2.5e11*rise_sum
+    let gate_fall_ps = 2.5e11*fall_sum
+    echo "gate_rise_ps = $&gate_rise_ps"
+    echo "gate_fall_ps = $&gate_fall_ps"
+    echo "gate_edge_imbalance_pct = $&imbalance"
   end
   linearize
   wrdata tx_c{$th}.dat emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
