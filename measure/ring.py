@@ -1,7 +1,7 @@
 import numpy as np
 
-from measure.plan import CENTRE_WINDOW, EDGES, FIN
-from measure.runs import (MeasureError, available, check_settled, check_step, check_steps, check_window, dbm,
+from measure.plan import CENTRE_WINDOW, EDGES, FIN, FM
+from measure.runs import (LEG_OHMS, MeasureError, available, check_settled, check_step, check_steps, check_window, dbm,
                           decibels, delivered, halves, phasor, read)
 
 PHASES = ("c000", "c120", "c240")
@@ -11,6 +11,9 @@ COLUMNS = ("emf_p", "emf_n", "tx_p", "tx_n", "ant_p", "ant_n", "rx_p", "rx_n")
 PORTS = {"tx": [2, 3], "ant": [4, 5], "rx": [6, 7]}
 OUTPUTS = COLUMNS[2:]
 RESIDUAL_LIMIT_PCT = 10.0
+LINE_ORDERS = range(1, 9)
+CARRIER_ORDER = 3
+COMMON_MODE_OHMS = 25.0
 
 
 def solve(emfs, outputs):
@@ -36,12 +39,13 @@ def magnitude(legs):
     return np.sqrt(np.sum(np.abs(legs) ** 2, axis=-1))
 
 
-def centre(phasors, loss_port, isolation_port):
+def centre(phasors, loss_port, isolation_port, drive_port):
     emfs = phasors[:, 0] - phasors[:, 1]
     clock, direct, image, scale = solve(emfs[:3], phasors[:3])
     unit = emfs[3] / scale
     residual = phasors[3] - (clock + direct * unit + image * np.conj(unit))
     reference = available(scale)
+    reflection = worst_reflection(direct, image, residual, scale, drive_port)
 
     # the fourth phase measures what the model in theta misses; half of it is charged to each leg at the worst
     # phase, against the loss and against the isolation
@@ -59,6 +63,7 @@ def centre(phasors, loss_port, isolation_port):
         "isolation": -decibels(isolation_worst),
         "loss_three_runs": -decibels(loss.min()),
         "isolation_three_runs": -decibels(isolation.max()),
+        "return": -2 * decibels(reflection),
     }
     details = {
         "loss_best": -decibels(loss.max()),
@@ -73,15 +78,59 @@ def centre(phasors, loss_port, isolation_port):
     return worst, details
 
 
-def through(phasors, loss_port="ant", isolation_port="rx"):
-    reference = available(phasors[0] - phasors[1])
+def differential(values, port):
+    positive, negative = PORTS[port]
+    return values[..., positive] - values[..., negative]
+
+
+def worst_reflection(direct, image, residual, scale, port):
+    # 2v/e - 1 at the driven port with e = scale e^{j theta}; the clock term is no reflection and stays out, and
+    # half the fourth run's residual is charged as for the other outputs
+    rotor = np.exp(-2j * THETA)
+    gamma = 2 * (differential(direct, port) + differential(image, port) * rotor) / scale - 1
+    return np.abs(gamma).max() + np.abs(differential(residual, port)) / scale
+
+
+def through(phasors, loss_port="ant", isolation_port="rx", drive_port="tx"):
+    emf = phasors[0] - phasors[1]
+    reference = available(emf)
     return {
         "loss": -decibels(delivered(phasors[PORTS[loss_port]]) / reference),
         "isolation": -decibels(delivered(phasors[PORTS[isolation_port]]) / reference),
+        "return": -2 * decibels(np.abs(2 * differential(phasors, drive_port) / emf - 1)),
     }
 
 
-def centre_runs(folder, prefix, loss_port, isolation_port):
+def common(values, port):
+    positive, negative = PORTS[port]
+    return (values[..., positive] + values[..., negative]) / 2
+
+
+def lines(runs, ports):
+    # every line at k fm is C + A e^{j theta} + B e^{-j theta} in the carrier phase, like the carrier itself;
+    # differential power into 100 ohm and common-mode power into the 25 ohm of the legs' terminations
+    orders = np.array(LINE_ORDERS)
+    values = np.array([phasor(run.time, run.stack(COLUMNS), orders * FM) for run in runs])
+    emfs = np.array([phasor(run.time, run.signals["emf_p"] - run.signals["emf_n"], FIN) for run in runs])
+    clock, direct, image, scale = solve(emfs[:3], values[:3].reshape(3, -1))
+    clock, direct, image = (term.reshape(values.shape[1:]) for term in (clock, direct, image))
+    unit = emfs[3] / scale
+    residual = values[3] - (clock + direct * unit + image * np.conj(unit))
+    rotor = np.exp(1j * THETA)[:, None, None]
+    swept_values = clock + direct * rotor + image / rotor
+
+    figures = {}
+    for port in ports:
+        for mode, part, ohms in (("dm", differential, 2 * LEG_OHMS), ("cm", common, COMMON_MODE_OHMS)):
+            peak = np.abs(part(swept_values, port)).max(axis=0) + np.abs(part(residual, port)) / 2
+            power = {order: peak[index] ** 2 / (2 * ohms) for index, order in enumerate(orders)
+                     if mode == "cm" or order != CARRIER_ORDER}
+            figures.update({f"line_{port}_{mode}_{order}fm_dbm": dbm(value) for order, value in power.items()})
+            figures[f"line_{port}_{mode}_max_dbm"] = dbm(max(power.values()))
+    return figures
+
+
+def centre_runs(folder, prefix, loss_port, isolation_port, drive_port="tx"):
     names = [f"{prefix}_{phase}.dat" for phase in PHASES + CHECK_PHASE[:1]]
     runs = [read(folder, name, COLUMNS).tail(CENTRE_WINDOW) for name in names]
     for run in runs:
@@ -92,9 +141,10 @@ def centre_runs(folder, prefix, loss_port, isolation_port):
     check_step([names[0], names[3]], emfs[[0, 3]], CHECK_PHASE[1])
 
     parts = [halves(run, COLUMNS, FIN) for run in runs]
-    first, second = (centre(np.array([part[side] for part in parts]), loss_port, isolation_port)[0] for side in (0, 1))
+    first, second = (centre(np.array([part[side] for part in parts]), loss_port, isolation_port, drive_port)[0]
+                     for side in (0, 1))
     check_settled(f"{prefix}_c*.dat", first, second)
-    worst, details = centre(full, loss_port, isolation_port)
+    worst, details = centre(full, loss_port, isolation_port, drive_port)
     return runs, {**worst, **details}
 
 
@@ -123,13 +173,14 @@ def edge_run(folder, key):
 
 def ring(folder, drive):
     if drive == "ant":
-        runs, receive = centre_runs(folder, "rx", "rx", "tx")
+        runs, receive = centre_runs(folder, "rx", "rx", "tx", "ant")
         figures = {
             "loss_db": receive["loss"],
-            "iso_tx_db": receive["isolation"],
+            "iso_ant_tx_db": receive["isolation"],
+            "return_ant_db": receive["return"],
             "loss_best_db": receive["loss_best"],
             "loss_penalty_db": receive["loss_penalty"],
-            "iso_tx_penalty_db": receive["isolation_penalty"],
+            "iso_ant_tx_penalty_db": receive["isolation_penalty"],
             **{f"residual_{port}_pct": value for port, value in receive["residual"].items()},
         }
         check_residual(figures, receive["residual"])
@@ -144,6 +195,8 @@ def ring(folder, drive):
         "iso_centre_db": transmit["isolation"],
         **{f"iso_{key}_db": edge["isolation"] for key, (_, edge) in edges.items()},
         **{f"loss_{key}_db": edge["loss"] for key, (_, edge) in edges.items()},
+        "return_tx_db": transmit["return"],
+        **{f"return_tx_{key}_db": edge["return"] for key, (_, edge) in edges.items()},
         "loss_best_db": transmit["loss_best"],
         "loss_penalty_db": transmit["loss_penalty"],
         "iso_penalty_db": transmit["isolation_penalty"],
@@ -151,6 +204,7 @@ def ring(folder, drive):
         "feedthrough_ant_dbm": transmit["feedthrough_loss_port"],
         "feedthrough_rx_dbm": transmit["feedthrough_isolation_port"],
         "vpeak_tx_v": peak,
+        **lines(runs, ("ant", "rx")),
     }
     check_residual(figures, transmit["residual"])
     return figures

@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from test_measure_signals import (ANT, AVAILABLE, EDGE, LEG, RX, TX, decibels, measure, worst_over_phase,
+from measure.plan import FM
+
+from test_measure_signals import (ANT, AVAILABLE, EDGE, LEG, RX, TX, decibels, edit_run, measure, worst_over_phase,
                                   write_centre, write_edges, write_ring)
 
 
@@ -59,7 +61,7 @@ def test_receive_figures(tmp_path, capsys):
     worst, best = worst_over_phase(ANT)
     assert figures["loss_db"] == pytest.approx(-decibels(worst), abs=0.01)
     assert figures["loss_best_db"] == pytest.approx(-decibels(best), abs=0.01)
-    assert figures["iso_tx_db"] == pytest.approx(-decibels(worst_over_phase(RX)[1]), abs=0.01)
+    assert figures["iso_ant_tx_db"] == pytest.approx(-decibels(worst_over_phase(RX)[1]), abs=0.01)
 
 
 @pytest.mark.parametrize("worst", ["centre", "2399", "2483"])
@@ -112,7 +114,7 @@ def test_ngspice_output(tmp_path, capsys):
     transmitted = 2 * abs(antenna * 50 / 450) ** 2 / 100
     assert figures["loss_db"] == pytest.approx(-decibels(received / AVAILABLE), abs=0.01)
     assert figures["loss_best_db"] == pytest.approx(figures["loss_db"], abs=0.01)
-    assert figures["iso_tx_db"] == pytest.approx(-decibels(transmitted / AVAILABLE), abs=0.01)
+    assert figures["iso_ant_tx_db"] == pytest.approx(-decibels(transmitted / AVAILABLE), abs=0.01)
 
 
 def charged_worst(terms, charges, loss):
@@ -208,3 +210,74 @@ def test_residual_under_the_limit_passes(tmp_path, capsys):
     code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
     assert code == 0, errors
     assert 7 < figures["residual_rx_pct"] < 10
+
+
+def reflecting(gamma, image=0.0):
+    # a TX leg voltage of (1 + gamma) e / 2 and an image term of image e* / 2
+    return {"tx_p": (0, (1 + gamma) * LEG / 2, image * LEG / 2), "tx_n": (0, -(1 + gamma) * LEG / 2, -image * LEG / 2)}
+
+
+@pytest.mark.parametrize("gamma", [0.4, -0.4])
+def test_return_loss_of_a_known_reflection(tmp_path, capsys, gamma):
+    write_centre(tmp_path, terms={**reflecting(gamma), **ANT, **RX})
+    write_edges(tmp_path, tx_scale=1 + gamma)
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
+    assert code == 0, errors
+    for name in ("return_tx_db", "return_tx_2399_db", "return_tx_2483_db"):
+        assert figures[name] == pytest.approx(-20 * np.log10(0.4), abs=0.01)
+
+
+@pytest.mark.parametrize("direct, image", [(0.3, 0.1), (0.1, 0.3)])
+def test_return_loss_takes_the_worst_carrier_phase(tmp_path, capsys, direct, image):
+    write_centre(tmp_path, terms={**reflecting(direct, image), **ANT, **RX})
+    write_edges(tmp_path, tx_scale=0.9)
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
+    assert code == 0, errors
+    assert figures["return_tx_db"] == pytest.approx(-20 * np.log10(0.4), abs=0.01)
+
+
+def test_return_loss_at_the_antenna(tmp_path, capsys):
+    terms = {"ant_p": (0, 0.6 * LEG / 2, 0), "ant_n": (0, -0.6 * LEG / 2, 0),
+             "rx_p": ANT["ant_p"], "rx_n": ANT["ant_n"], "tx_p": RX["rx_p"], "tx_n": RX["rx_n"]}
+    write_centre(tmp_path, prefix="rx", terms=terms)
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "ant")
+    assert code == 0, errors
+    assert figures["return_ant_db"] == pytest.approx(-20 * np.log10(0.4), abs=0.01)
+
+
+def add_lines(folder, added):
+    # added: column -> (order of fm, clock, direct, image), the last two rotating with the carrier phase
+    for phase in ("c000", "c120", "c240", "c180"):
+        rotor = np.exp(1j * np.radians(int(phase[1:])))
+
+        def change(data, header):
+            for column, (order, clock, direct, image) in added.items():
+                value = clock + direct * rotor + image / rotor
+                data[:, header.index(column)] += np.real(value * np.exp(2j * np.pi * order * FM * data[:, 0]))
+
+        edit_run(folder / f"tx_{phase}.dat", change)
+
+
+def test_common_and_differential_lines_apart(tmp_path, capsys):
+    write_ring(tmp_path)
+    add_lines(tmp_path, {"ant_p": (4, 0.05, 0, 0), "ant_n": (4, 0.05, 0, 0),
+                         "rx_p": (5, 0, 0.01j, 0), "rx_n": (5, 0, -0.01j, 0)})
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
+    assert code == 0, errors
+    assert figures["line_ant_cm_4fm_dbm"] == pytest.approx(decibels(0.05 ** 2 / 50 / 1e-3), abs=0.01)
+    assert figures["line_rx_dm_5fm_dbm"] == pytest.approx(decibels(0.02 ** 2 / 200 / 1e-3), abs=0.01)
+    assert figures["line_ant_dm_4fm_dbm"] < -150
+    assert figures["line_rx_cm_5fm_dbm"] < -150
+    assert figures["line_ant_cm_max_dbm"] == figures["line_ant_cm_4fm_dbm"]
+    assert figures["line_rx_dm_max_dbm"] == figures["line_rx_dm_5fm_dbm"]
+    assert "line_ant_dm_3fm_dbm" not in figures
+    assert "line_ant_cm_3fm_dbm" in figures
+
+
+@pytest.mark.parametrize("direct, image", [(0.012, 0.004), (0.004, 0.012)])
+def test_lines_take_the_worst_carrier_phase(tmp_path, capsys, direct, image):
+    write_ring(tmp_path)
+    add_lines(tmp_path, {"ant_p": (1, 0, direct, image * 1j), "ant_n": (1, 0, -direct, -image * 1j)})
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
+    assert code == 0, errors
+    assert figures["line_ant_dm_1fm_dbm"] == pytest.approx(decibels((2 * 0.016) ** 2 / 200 / 1e-3), abs=0.01)
