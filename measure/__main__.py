@@ -20,7 +20,10 @@ def main(arguments=None):
     folder.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser = argparse.ArgumentParser(prog="python3 -m measure")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("ring", parents=[folder]).add_argument("--drive", choices=("tx", "ant"), required=True)
+    ring_parser = commands.add_parser("ring", parents=[folder])
+    ring_parser.add_argument("--drive", choices=("tx", "ant"), required=True)
+    ring_parser.add_argument("--source-ohms", type=float, default=50.0,
+                             help="each leg's source resistance, for the loss and isolation reference (default 50)")
     commands.add_parser("spur", parents=[folder])
     commands.add_parser("iip3", parents=[folder])
     commands.add_parser("wakeup", parents=[folder]).add_argument("--en-ns", type=float, required=True)
@@ -30,7 +33,9 @@ def main(arguments=None):
         if not options.dir:
             raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
         if options.command == "ring":
-            figures = ring(options.dir, options.drive)
+            if options.source_ohms <= 0:
+                raise MeasureError("the source resistance must be positive")
+            figures = ring(options.dir, options.drive, options.source_ohms)
         elif options.command == "spur":
             figures = spur(options.dir)
         elif options.command == "iip3":

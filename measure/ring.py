@@ -39,13 +39,15 @@ def magnitude(legs):
     return np.sqrt(np.sum(np.abs(legs) ** 2, axis=-1))
 
 
-def centre(phasors, loss_port, isolation_port, drive_port):
+def centre(phasors, loss_port, isolation_port, drive_port, source_ohms=LEG_OHMS):
     emfs = phasors[:, 0] - phasors[:, 1]
     clock, direct, image, scale = solve(emfs[:3], phasors[:3])
     unit = emfs[3] / scale
     residual = phasors[3] - (clock + direct * unit + image * np.conj(unit))
-    reference = available(scale)
+    reference = available(scale, source_ohms)
     reflection = worst_reflection(direct, image, residual, scale, drive_port)
+    taken = source_power(direct[None] * np.exp(1j * THETA)[:, None] + image[None] * np.exp(-1j * THETA)[:, None],
+                         drive_port, source_ohms)
 
     # the fourth phase measures what the model in theta misses; half of it is charged to each leg at the worst
     # phase, against the loss and against the isolation
@@ -69,6 +71,8 @@ def centre(phasors, loss_port, isolation_port, drive_port):
         "loss_best": -decibels(loss.max()),
         "loss_penalty": decibels(loss.min() / loss_worst),
         "isolation_penalty": decibels(isolation_worst / isolation.max()),
+        "delivered_min": dbm(taken.min()),
+        "delivered_max": dbm(taken.max()),
         "residual": {port: 100 * magnitude(residual[PORTS[port]])
                      / (magnitude(direct[PORTS[port]]) + magnitude(image[PORTS[port]]))
                      for port in (loss_port, isolation_port)},
@@ -91,9 +95,16 @@ def worst_reflection(direct, image, residual, scale, port):
     return np.abs(gamma).max() + np.abs(differential(residual, port)) / scale
 
 
-def through(phasors, loss_port="ant", isolation_port="rx", drive_port="tx"):
+def source_power(values, port, source_ohms):
+    # what the source delivers into the driven port, leg by leg; the emf columns come first
+    voltage = values[..., PORTS[port]]
+    current = (values[..., :2] - voltage) / source_ohms
+    return np.sum(np.real(voltage * np.conj(current)), axis=-1) / 2
+
+
+def through(phasors, loss_port="ant", isolation_port="rx", drive_port="tx", source_ohms=LEG_OHMS):
     emf = phasors[0] - phasors[1]
-    reference = available(emf)
+    reference = available(emf, source_ohms)
     return {
         "loss": -decibels(delivered(phasors[PORTS[loss_port]]) / reference),
         "isolation": -decibels(delivered(phasors[PORTS[isolation_port]]) / reference),
@@ -130,7 +141,7 @@ def lines(runs, ports):
     return figures
 
 
-def centre_runs(folder, prefix, loss_port, isolation_port, drive_port="tx"):
+def centre_runs(folder, prefix, loss_port, isolation_port, drive_port="tx", source_ohms=LEG_OHMS):
     names = [f"{prefix}_{phase}.dat" for phase in PHASES + CHECK_PHASE[:1]]
     runs = [read(folder, name, COLUMNS).tail(CENTRE_WINDOW) for name in names]
     for run in runs:
@@ -141,10 +152,10 @@ def centre_runs(folder, prefix, loss_port, isolation_port, drive_port="tx"):
     check_step([names[0], names[3]], emfs[[0, 3]], CHECK_PHASE[1])
 
     parts = [halves(run, COLUMNS, FIN) for run in runs]
-    first, second = (centre(np.array([part[side] for part in parts]), loss_port, isolation_port, drive_port)[0]
-                     for side in (0, 1))
+    ports = (loss_port, isolation_port, drive_port, source_ohms)
+    first, second = (centre(np.array([part[side] for part in parts]), *ports)[0] for side in (0, 1))
     check_settled(f"{prefix}_c*.dat", first, second)
-    worst, details = centre(full, loss_port, isolation_port, drive_port)
+    worst, details = centre(full, *ports)
     return runs, {**worst, **details}
 
 
@@ -156,7 +167,7 @@ def check_residual(figures, residual):
                                f"is not known", figures)
 
 
-def edge_run(folder, key):
+def edge_run(folder, key, source_ohms=LEG_OHMS):
     tone, window = EDGES[key]
     name = f"tx_e{key}.dat"
     data = read(folder, name, COLUMNS)
@@ -166,14 +177,15 @@ def edge_run(folder, key):
     # halves of a window this short cannot part the tone from mixing lines a sixteenth of fm away, so the
     # comparison is with a whole window half a window earlier
     earlier = data.tail(window, before=window / 2)
-    check_settled(name, *(through(phasor(part.time, part.stack(COLUMNS), tone)) for part in (earlier, run)),
-                  "the window and the window half its length earlier")
-    return run, through(phasor(run.time, run.stack(COLUMNS), tone))
+    check_settled(name, *(through(phasor(part.time, part.stack(COLUMNS), tone), source_ohms=source_ohms)
+                          for part in (earlier, run)), "the window and the window half its length earlier")
+    phasors = phasor(run.time, run.stack(COLUMNS), tone)
+    return run, {**through(phasors, source_ohms=source_ohms), "delivered": dbm(source_power(phasors, "tx", source_ohms))}
 
 
-def ring(folder, drive):
+def ring(folder, drive, source_ohms=LEG_OHMS):
     if drive == "ant":
-        runs, receive = centre_runs(folder, "rx", "rx", "tx", "ant")
+        runs, receive = centre_runs(folder, "rx", "rx", "tx", "ant", source_ohms)
         figures = {
             "loss_db": receive["loss"],
             "iso_ant_tx_db": receive["isolation"],
@@ -186,8 +198,8 @@ def ring(folder, drive):
         check_residual(figures, receive["residual"])
         return figures
 
-    runs, transmit = centre_runs(folder, "tx", "ant", "rx")
-    edges = {key: edge_run(folder, key) for key in EDGES}
+    runs, transmit = centre_runs(folder, "tx", "ant", "rx", "tx", source_ohms)
+    edges = {key: edge_run(folder, key, source_ohms) for key in EDGES}
     peak = max(np.max(np.abs(run.stack(("tx_p", "tx_n")))) for run in runs + [run for run, _ in edges.values()])
     figures = {
         "loss_db": transmit["loss"],
@@ -197,6 +209,9 @@ def ring(folder, drive):
         **{f"loss_{key}_db": edge["loss"] for key, (_, edge) in edges.items()},
         "return_tx_db": transmit["return"],
         **{f"return_tx_{key}_db": edge["return"] for key, (_, edge) in edges.items()},
+        "delivered_tx_min_dbm": transmit["delivered_min"],
+        "delivered_tx_max_dbm": transmit["delivered_max"],
+        **{f"delivered_tx_{key}_dbm": edge["delivered"] for key, (_, edge) in edges.items()},
         "loss_best_db": transmit["loss_best"],
         "loss_penalty_db": transmit["loss_penalty"],
         "iso_penalty_db": transmit["isolation_penalty"],

@@ -157,8 +157,8 @@ def delivered(legs):
     return np.sum(np.abs(legs) ** 2, axis=-1) / (2 * LEG_OHMS)
 
 
-def available(emf):
-    return np.abs(emf) ** 2 / (8 * 2 * LEG_OHMS)
+def available(emf, source_ohms=LEG_OHMS):
+    return np.abs(emf) ** 2 / (8 * 2 * source_ohms)
 
 
 def decibels(ratio):

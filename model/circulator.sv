@@ -57,6 +57,7 @@ module circulator (
   real a [NODES][NODES+1];
   real t, emf_p, emf_n;
   real clock_origin = 1.0, driver_origin = 1.0;
+  int   drive_node = 0;
   real gate [4];
   longint steps;
 
@@ -252,8 +253,8 @@ module circulator (
       for (column = 0; column < NODES; column++)
         a[row][NODES] += cap[row][column] * (4.0 * v[column] - v_last[column]) / (2.0 * h);
     end
-    a[0][NODES] += emf_p / port_ohm;
-    a[1][NODES] += emf_n / port_ohm;
+    a[drive_node][NODES] += emf_p / port_ohm;
+    a[drive_node + 1][NODES] += emf_n / port_ohm;
 
     for (index = 0; index < SWITCHES; index++) begin
       g = switch_scale[index] * switch_conductance(gate[switch_gate[index]]
@@ -327,6 +328,9 @@ module circulator (
     void'($value$plusargs("tone_hz=%f", tone_hz));
     void'($value$plusargs("tone_v=%f", tone_v));
     void'($value$plusargs("theta=%f", theta_deg));
+    void'($value$plusargs("drive_node=%d", drive_node));
+    if (drive_node != 0 && drive_node != 2)
+      $fatal(1, "circulator: drive_node %0d is neither tx (0) nor ant (2)", drive_node);
     #0;
     read_parameters(path);
     setup();

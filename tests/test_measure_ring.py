@@ -281,3 +281,33 @@ def test_lines_take_the_worst_carrier_phase(tmp_path, capsys, direct, image):
     code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
     assert code == 0, errors
     assert figures["line_ant_dm_1fm_dbm"] == pytest.approx(decibels((2 * 0.016) ** 2 / 200 / 1e-3), abs=0.01)
+
+
+def test_power_the_source_delivers(tmp_path, capsys):
+    write_centre(tmp_path, terms={**reflecting(0.4), **ANT, **RX})
+    write_edges(tmp_path, tx_scale=1.4)
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
+    assert code == 0, errors
+    for name in ("delivered_tx_min_dbm", "delivered_tx_max_dbm", "delivered_tx_2399_dbm", "delivered_tx_2483_dbm"):
+        assert figures[name] == pytest.approx(decibels(AVAILABLE * (1 - 0.4 ** 2) / 1e-3), abs=0.01)
+
+
+@pytest.mark.parametrize("source_ohms", [92.86, 26.92])
+def test_a_mismatched_source(tmp_path, capsys, source_ohms):
+    # the port stays 50 ohm a leg, so the source sees a reflection of 0.3 against its own resistance
+    gamma = (50 - source_ohms) / (50 + source_ohms)
+    write_centre(tmp_path, terms={**reflecting(gamma), **ANT, **RX})
+    write_edges(tmp_path, tx_scale=1 + gamma)
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx", "--source-ohms", str(source_ohms))
+    assert code == 0, errors
+    own = AVAILABLE * 50 / source_ohms
+    assert figures["return_tx_db"] == pytest.approx(-20 * np.log10(0.3), abs=0.02)
+    assert figures["delivered_tx_min_dbm"] == pytest.approx(decibels(own * 0.91 / 1e-3), abs=0.01)
+    assert figures["loss_db"] == pytest.approx(-decibels(worst_over_phase(ANT)[0] * source_ohms / 50), abs=0.01)
+
+
+def test_source_resistance_must_be_positive(tmp_path, capsys):
+    write_ring(tmp_path)
+    code, _, errors = measure(capsys, tmp_path, "ring", "--drive", "tx", "--source-ohms", "0")
+    assert code == 1
+    assert "positive" in errors
