@@ -24,6 +24,7 @@ def main(arguments=None):
     ring_parser.add_argument("--drive", choices=("tx", "ant"), required=True)
     ring_parser.add_argument("--source-ohms", type=float, default=50.0,
                              help="each leg's source resistance, for the loss and isolation reference (default 50)")
+    ring_parser.add_argument("--centre-only", action="store_true", help="TX drive at the carrier alone, no band edges")
     commands.add_parser("spur", parents=[folder])
     commands.add_parser("iip3", parents=[folder])
     commands.add_parser("wakeup", parents=[folder]).add_argument("--en-ns", type=float, required=True)
@@ -35,7 +36,7 @@ def main(arguments=None):
         if options.command == "ring":
             if options.source_ohms <= 0:
                 raise MeasureError("the source resistance must be positive")
-            figures = ring(options.dir, options.drive, options.source_ohms)
+            figures = ring(options.dir, options.drive, options.source_ohms, options.centre_only)
         elif options.command == "spur":
             figures = spur(options.dir)
         elif options.command == "iip3":

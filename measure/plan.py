@@ -1,4 +1,7 @@
-FIN = 2.45e9
+import os
+
+# a clock that tracks the carrier at fin / 1.5 moves every line with it; the benches' own clock is fixed
+FIN = float(os.environ.get("DIPRING_CARRIER_HZ", "2.45e9"))
 FM = FIN / 3
 TM = 1 / FM
 

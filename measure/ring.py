@@ -183,7 +183,7 @@ def edge_run(folder, key, source_ohms=LEG_OHMS):
     return run, {**through(phasors, source_ohms=source_ohms), "delivered": dbm(source_power(phasors, "tx", source_ohms))}
 
 
-def ring(folder, drive, source_ohms=LEG_OHMS):
+def ring(folder, drive, source_ohms=LEG_OHMS, centre_only=False):
     if drive == "ant":
         runs, receive = centre_runs(folder, "rx", "rx", "tx", "ant", source_ohms)
         figures = {
@@ -199,7 +199,7 @@ def ring(folder, drive, source_ohms=LEG_OHMS):
         return figures
 
     runs, transmit = centre_runs(folder, "tx", "ant", "rx", "tx", source_ohms)
-    edges = {key: edge_run(folder, key, source_ohms) for key in EDGES}
+    edges = {} if centre_only else {key: edge_run(folder, key, source_ohms) for key in EDGES}
     peak = max(np.max(np.abs(run.stack(("tx_p", "tx_n")))) for run in runs + [run for run, _ in edges.values()])
     figures = {
         "loss_db": transmit["loss"],

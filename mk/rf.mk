@@ -18,3 +18,15 @@ rf-resistance: build $(CORE_RC)
 	signoff sim $(RING_CONFIG) ring_tx --corner ss_hot --samples 0 -D core_netlist=$(CORE_RC) $(JOBS) \
 		--out build/signoff/rf-ring-rc || status=1; \
 	exit $$status
+
+CASES_CONFIG := corners/ring_cases.toml
+
+.PHONY: source-mismatch tracking-clock
+
+# ring_tx at tt from a source reflecting 0.3 at 0 and 180 degrees, 0 dBm available
+source-mismatch: build
+	signoff sim $(CASES_CONFIG) source_high source_low --samples 0 $(JOBS) --out build/signoff/source-mismatch
+
+# ring_tx with clk_in at fin / 1.5 at both band edges, tt and ff_hot
+tracking-clock: build
+	signoff sim $(CASES_CONFIG) tracking_2400 tracking_2480 --samples 0 $(JOBS) --out build/signoff/tracking-clock

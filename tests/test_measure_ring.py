@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -36,7 +37,8 @@ def test_transmit_figures(tmp_path, capsys):
     assert figures["feedthrough_ant_dbm"] == pytest.approx(decibels(feedthrough / 1e-3), abs=0.01)
     feedthrough = (abs(RX["rx_p"][0]) ** 2 + abs(RX["rx_n"][0]) ** 2) / 100
     assert figures["feedthrough_rx_dbm"] == pytest.approx(decibels(feedthrough / 1e-3), abs=0.01)
-    assert figures["vpeak_tx_v"] == pytest.approx(LEG / 2, abs=0.002)
+    assert figures["vpeak_tx_v"] == pytest.approx(0.9 * LEG / 2, abs=0.002)
+    assert figures["return_tx_db"] == pytest.approx(20, abs=0.01)
 
 
 def test_image_sign_matters_in_the_transmit_case():
@@ -311,3 +313,41 @@ def test_source_resistance_must_be_positive(tmp_path, capsys):
     code, _, errors = measure(capsys, tmp_path, "ring", "--drive", "tx", "--source-ohms", "0")
     assert code == 1
     assert "positive" in errors
+
+
+def test_centre_alone(tmp_path, capsys):
+    write_centre(tmp_path)
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "tx", "--centre-only")
+    assert code == 0, errors
+    assert figures["iso_db"] == figures["iso_centre_db"]
+    assert "iso_2399_db" not in figures
+    code, _, errors = measure(capsys, tmp_path, "ring", "--drive", "tx")
+    assert code == 1
+    assert "tx_e2399.dat: missing" in errors
+
+
+@pytest.mark.parametrize("carrier", [2.40e9, 2.48e9])
+def test_a_clock_that_tracks_the_carrier(tmp_path, carrier):
+    # the runs hold the carrier at 3 fm of their own clock; the default plan of 2.45 GHz must not read them
+    modulation = carrier / 3
+    time = np.arange(12 * 16) / (16 * modulation)
+    for theta in (0, 120, 240, 180):
+        rotor = np.exp(1j * np.radians(theta))
+        signals = {"emf_p": LEG * rotor, "emf_n": -LEG * rotor}
+        for column, (clock, direct, image) in {**reflecting(-0.2), **ANT, **RX}.items():
+            signals[column] = clock + direct * rotor + image / rotor
+        columns = {name: np.real(value * np.exp(2j * np.pi * carrier * time)) for name, value in signals.items()}
+        np.savetxt(tmp_path / f"tx_c{theta:03d}.dat", np.column_stack([time] + list(columns.values())),
+                   header=" ".join(["time"] + list(columns)), comments="")
+
+    command = [sys.executable, "-m", "measure", "ring", "--drive", "tx", "--centre-only", "--dir", str(tmp_path)]
+    tracked = subprocess.run(command, capture_output=True, text=True,
+                             env={**os.environ, "DIPRING_CARRIER_HZ": repr(carrier)})
+    assert tracked.returncode == 0, tracked.stderr
+    figures = dict(line.split(" = ") for line in tracked.stdout.splitlines())
+    assert float(figures["loss_db"]) == pytest.approx(-decibels(worst_over_phase(ANT)[0]), abs=0.01)
+    assert float(figures["iso_db"]) == pytest.approx(-decibels(worst_over_phase(RX)[1]), abs=0.01)
+
+    fixed = subprocess.run(command, capture_output=True, text=True,
+                           env={key: value for key, value in os.environ.items() if key != "DIPRING_CARRIER_HZ"})
+    assert fixed.returncode == 1

@@ -9,7 +9,8 @@ STEP = TM / 16
 LEG = 0.4472
 AVAILABLE = (2 * LEG) ** 2 / 800
 
-TX = {"tx_p": (0, LEG / 2, 0), "tx_n": (0, -LEG / 2, 0)}
+# the TX port reflects -0.1, so that no return loss sits at the floor of the arithmetic
+TX = {"tx_p": (0, 0.9 * LEG / 2, 0), "tx_n": (0, -0.9 * LEG / 2, 0)}
 ANT = {"ant_p": (0.002, 0.16 * np.exp(0.3j), 0.03 * np.exp(1.1j)),
        "ant_n": (0.001j, -0.15 * np.exp(0.25j), 0.025 * np.exp(-0.4j))}
 RX = {"rx_p": (0.0005, 0.02 * np.exp(2j), 0.015 * np.exp(-1j)),
@@ -77,7 +78,7 @@ def write_centre(folder, prefix="tx", thetas=(0, 120, 240, 180), terms=None, unm
         write_run(folder / f"{prefix}_{phase}.dat", time, settle_in(time, signals, 4 * TM), vector_names)
 
 
-def write_edges(folder, low=EDGE, high=EDGE, vector_names=False, tx_scale=1.0):
+def write_edges(folder, low=EDGE, high=EDGE, vector_names=False, tx_scale=0.9):
     for (key, (tone, window)), gains in zip(EDGES.items(), (low, high)):
         time = periods(round(1.5 * window / TM) + 6)
         signals = edge_signals(time, tone, gains, tx_scale)

@@ -1,6 +1,6 @@
 * frequency plan, supplies and clock of the circulator benches
 
-.param fm={2.45e9/3} tm={1/fm} fin={3*fm} tstep={tm/128}
+.param fcarrier=2.45e9 fm={fcarrier/3} tm={1/fm} fin={3*fm} tstep={tm/128}
 .param aripple=0 ftx={fin} theta=0 tdiv=2n
 .csparam vddc={vdd}
 .csparam vdrvc={vdrv}
