@@ -3,7 +3,7 @@
 * tx to ant to rx; the branch from rx back to tx runs through the core's quads and
 * the cells a and b.
 
-.param coil_lw=3.3n coil_k=0.7 coil_q=15 lead_c=5f
+.param coil_lw=3.465n coil_k=0.7 coil_q=15 lead_c=5f
 
 .subckt ring tx_p tx_n ant_p ant_n rx_p rx_n i ib q qb drv_en vdd vdrv vss
 
