@@ -23,16 +23,16 @@ COUPLING = 0.7
 CLOSED = 0.01
 
 
-def capacitance():
+def capacitance(cross=CROSS, shunt=SHUNT):
     matrix = np.zeros((NODES, NODES))
     for (a_p, a_n), (b_p, b_n) in CELLS:
         for x, y in ((a_p, b_n), (a_n, b_p)):
-            matrix[x, x] += CROSS
-            matrix[y, y] += CROSS
-            matrix[x, y] -= CROSS
-            matrix[y, x] -= CROSS
+            matrix[x, x] += cross
+            matrix[y, y] += cross
+            matrix[x, y] -= cross
+            matrix[y, x] -= cross
         for node in (a_p, a_n, b_p, b_n):
-            matrix[node, node] += SHUNT
+            matrix[node, node] += shunt
     return matrix
 
 
@@ -61,7 +61,7 @@ def write_case(path, mutual=COUPLING * WINDING, drop=None, garble=None):
     path.write_text("# a test case\n" + "\n".join(lines.values()) + "\n")
 
 
-def expected(theta_deg, amplitude=0.4472):
+def expected(theta_deg, amplitude=0.4472, drive=0):
     # phasor solution of the same network
     omega = 2 * np.pi * FIN
     admittance = 1j * omega * capacitance()
@@ -80,13 +80,13 @@ def expected(theta_deg, amplitude=0.4472):
         admittance += incidence @ branch @ incidence.T
     emf = amplitude * np.exp(1j * np.radians(theta_deg))
     current = np.zeros(NODES, complex)
-    current[0], current[1] = emf / 50, -emf / 50
+    current[drive], current[drive + 1] = emf / 50, -emf / 50
     return np.linalg.solve(admittance, current)
 
 
-def simulate(tmp_path, params, theta=0):
+def simulate(tmp_path, params, theta=0, drive=0):
     out = tmp_path / "run.dat"
-    return subprocess.run([str(MODEL), f"+params={params}", f"+out={out}", f"+theta={theta}"],
+    return subprocess.run([str(MODEL), f"+params={params}", f"+out={out}", f"+theta={theta}", f"+drive_node={drive}"],
                           capture_output=True, text=True), out
 
 
@@ -105,14 +105,14 @@ def built():
         pytest.fail(f"{MODEL} is not built; run make model")
 
 
-@pytest.mark.parametrize("theta", [0, 120])
-def test_linear_ring_matches_phasor_solution(tmp_path, theta):
+@pytest.mark.parametrize("theta, drive", [(0, 0), (120, 0), (0, 2)])
+def test_linear_ring_matches_phasor_solution(tmp_path, theta, drive):
     params = tmp_path / "ring.params"
     write_case(params)
-    done, out = simulate(tmp_path, params, theta)
+    done, out = simulate(tmp_path, params, theta, drive)
     assert done.returncode == 0, done.stdout + done.stderr
     measured = phasors(out)
-    solved = expected(theta)
+    solved = expected(theta, drive=drive)
     # columns: emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
     for column, node in ((2, 0), (3, 1), (4, 2), (5, 3), (6, 4), (7, 5)):
         ratio = measured[column] / solved[node]
@@ -145,3 +145,24 @@ def test_missing_file_fails(tmp_path):
     done, out = simulate(tmp_path, tmp_path / "absent.params")
     assert done.returncode != 0
     assert "cannot open" in done.stdout + done.stderr
+
+
+def test_drive_at_neither_tx_nor_ant_fails(tmp_path):
+    params = tmp_path / "ring.params"
+    write_case(params)
+    done, _ = simulate(tmp_path, params, drive=4)
+    assert done.returncode != 0
+    assert "neither tx" in done.stdout + done.stderr
+
+
+def test_retuned_cells(tmp_path):
+    from model.records import blocks, retuned
+
+    params = tmp_path / "ring.params"
+    write_case(params)
+    found = blocks(retuned(params, -0.1e-12, 25e-15, 1.05))
+    cap = np.array(" ".join(found["cap"]).split()[1:], float).reshape(NODES, NODES)
+    coil = np.array(found["coil"][0].split()[1:], float)
+    assert np.allclose(cap, capacitance(CROSS - 0.1e-12, SHUNT + 25e-15), rtol=0, atol=1e-20)
+    assert np.allclose(coil[:3], np.array([1.0, 1.0, COUPLING]) * 1.05 * WINDING, rtol=1e-9)
+    assert found["port_ohm"] == ["port_ohm 50"]
