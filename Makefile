@@ -101,3 +101,4 @@ clean:
 include mk/seq.mk
 include mk/rf.mk
 include mk/model.mk
+include mk/coil.mk

@@ -3,8 +3,8 @@
 * second winding is wound from b_n back to a_n, so a differential current aids
 * the mutual and each arm sees lw*(1+k); a common-mode current sees lw*(1-k).
 
-.subckt coil2 a_p a_n b_p b_n lw=3.8n k=0.7 q=15
-.param rw={2*3.14159265*2.45e9*lw/q}
+.subckt coil2 a_p a_n b_p b_n lw=3.8n k=0.7 q=15 r_scale=1
+.param rw={2*3.14159265*2.45e9*lw/q*r_scale}
 l1 a_p m_p {lw}
 r1 m_p b_p {rw}
 l2 b_n m_n {lw}

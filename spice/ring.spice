@@ -5,15 +5,23 @@
 
 .param coil_lw=3.3n coil_k=0.7 coil_q=15 lead_c=5f
 
+* coil tolerance scales
+.param coil_l_scale=1 coil_r_scale=1
+.param coil_l_scale_ta=1 coil_l_scale_ar=1 coil_l_scale_a=1 coil_l_scale_b=1
+
 .subckt ring tx_p tx_n ant_p ant_n rx_p rx_n i ib q qb drv_en vdd vdrv vss
 
 * reciprocal cells
-xcoil_ta tx_p tx_n ant_p ant_n coil2 lw={coil_lw} k={coil_k} q={coil_q}
-xcoil_ar ant_p ant_n rx_p rx_n coil2 lw={coil_lw} k={coil_k} q={coil_q}
+xcoil_ta tx_p tx_n ant_p ant_n coil2 lw={coil_lw*coil_l_scale*coil_l_scale_ta} k={coil_k} q={coil_q}
++ r_scale={coil_r_scale}
+xcoil_ar ant_p ant_n rx_p rx_n coil2 lw={coil_lw*coil_l_scale*coil_l_scale_ar} k={coil_k} q={coil_q}
++ r_scale={coil_r_scale}
 
 * non-reciprocal branch
-xcoil_a s1_p s1_n m_p m_n coil2 lw={coil_lw} k={coil_k} q={coil_q}
-xcoil_b m_p m_n s2_p s2_n coil2 lw={coil_lw} k={coil_k} q={coil_q}
+xcoil_a s1_p s1_n m_p m_n coil2 lw={coil_lw*coil_l_scale*coil_l_scale_a} k={coil_k} q={coil_q}
++ r_scale={coil_r_scale}
+xcoil_b m_p m_n s2_p s2_n coil2 lw={coil_lw*coil_l_scale*coil_l_scale_b} k={coil_k} q={coil_q}
++ r_scale={coil_r_scale}
 
 xcore tx_p tx_n ant_p ant_n rx_p rx_n s1_p s1_n m_p m_n s2_p s2_n
 + i ib q qb drv_en vdd vdrv vss rfcore

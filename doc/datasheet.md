@@ -159,6 +159,62 @@ and every ring node is a pin on TopMetal2 at the core's edge. Wiring adds 0.60 t
 switch path (Magic's resistance extraction, `make rf-resistance`), over the 0.5 ohm budget; with that wiring
 `ring_tx` at ss_hot reads 4.11 dB loss and 22.75 dB centre isolation, inside the limits.
 
+### Coils
+
+Each lattice cell needs one coupled coil pair outside the core, drawn by the integrator: `xcoil_ta` between TX
+and ANT, `xcoil_ar` between ANT and RX, and `xcoil_a` and `xcoil_b` in the switched branch. The second winding
+runs from b_n back to a_n, so a differential current aids the mutual inductance and each arm of the lattice
+sees lw(1 + k). Every figure of this datasheet was simulated with the pair as the lumped model `coil2` at the
+typical values below, with 5 fF of lead capacitance at each end.
+
+| parameter | min | typ | max | unit | conditions |
+|---|---|---|---|---|---|
+| inductance of each winding, lw | 3.135 | 3.30 | 3.465 | nH | 2.45 GHz |
+| coupling of the two windings, k | 0.65 | 0.70 | 0.75 | | 2.45 GHz |
+| Q of each winding | 8.8 | 15 | 15 | | 2.45 GHz, 70 C |
+| series resistance of each winding, 2 pi f lw / Q | 3.22 | 3.39 | 5.76 | ohm | 2.45 GHz, 70 C |
+| inductance of a differentially driven arm, lw(1 + k) | | 5.61 | | nH | 2.45 GHz |
+| Q of a differentially driven arm | 15 | 25.5 | 25.5 | | 2.45 GHz, 70 C |
+| inductance of one cell against the other three | -2 | | +2 | % | |
+| lowest self-resonance of the pair | 6.53 | | | GHz | differential and common mode |
+| coupling to a winding of a neighbouring coil | | | 0.02 | | not simulated |
+
+The min and max columns are the tolerance that the figures hold with. Each value was run alone at ff_hot, the
+corner of the lowest isolation, with the other coil values typical, and loss and isolation met their limits in
+every case (table below). A copper winding with Q = 15 at 27 C reaches 3.96 ohm at 70 C, inside that range.
+Combinations of these values were not run, nor a Q above 15, nor any of them at ss_hot, the corner of the highest
+loss (3.63 dB with typical coils); at ff_hot the lowest Q added 0.33 dB of loss. The isolation falls as the arm
+inductance rises, so the upper ends of lw and k leave the least margin (17.99 and 18.29 dB).
+
+The switched branch puts TX power at fin - 2fm and fin + 2fm (0.817 and 4.083 GHz) and at fin + 4fm
+(5.717 GHz), and the benches report lines up to 8fm (6.53 GHz). `coil2` has no self-resonance, so every figure
+assumes coils that stay inductive through all of these lines, and the pair's lowest self-resonance must be
+above 6.53 GHz. The inductance and Q in the table are values at 2.45 GHz with the winding's own capacitance
+included. Note that a resonance at 6.53 GHz already raises the apparent inductance at 2.45 GHz 16% above its
+low-frequency value.
+
+No coupling between the coils of two cells was simulated. A coupling to a neighbouring coil that carries a
+current of similar size moves a winding's apparent inductance by about that coupling, and every cell held with
+its inductance 2% off the other three, so the largest coupling to a neighbouring coil is 0.02. That limit is
+reasoned from the runs and was not shown with the coupling itself. Where the two currents are in quadrature, as
+in adjacent -90 degree cells, the coupling acts as a series resistance of either sign, and a resistance under
+the model's was not run.
+
+Tolerance runs of `make coil-tolerance` (extracted core, coils as `coil2`, ff_hot), one row for each case that it
+prints. The change is from the typical values, and the offset cell is the one of the lowest isolation among the
+four cells at 0.98 and 1.02 (`doc/notes/coil-tolerance.rst`).
+
+| case | change | loss_db | iso_db | iso_centre_db | iso_2399_db | iso_2483_db |
+|---|---|---|---|---|---|---|
+| nominal | none | 3.49 | 18.75 | 18.75 | 27.11 | 27.19 |
+| l-plus-5 | lw 3.465 nH, every winding | 3.36 | 17.99 | 17.99 | 25.50 | 25.41 |
+| l-minus-5 | lw 3.135 nH, every winding | 3.67 | 19.53 | 19.53 | 28.99 | 29.32 |
+| k-0.65 | k = 0.65 | 3.61 | 19.23 | 19.23 | 28.20 | 28.41 |
+| k-0.75 | k = 0.75 | 3.39 | 18.29 | 18.29 | 26.16 | 26.13 |
+| arm-q-15 | 5.76 ohm a winding, arm Q = 15 | 3.82 | 19.27 | 19.27 | 27.79 | 27.89 |
+| cell-ar-plus-2 | lw 3.366 nH in `xcoil_ar` alone | 3.47 | 18.58 | 18.58 | 26.64 | 26.74 |
+| copper-70c | 3.96 ohm a winding, Q = 12.8 | 3.57 | 18.88 | 18.88 | 27.28 | 27.37 |
+
 ## Limitations
 
 - The clock receiver, divider and sequencer are not drawn; their figures come from their schematics, and the
