@@ -102,3 +102,4 @@ include mk/seq.mk
 include mk/rf.mk
 include mk/model.mk
 include mk/match.mk
+include mk/coil.mk
