@@ -62,7 +62,10 @@ def table(folder, name):
     path = Path(folder) / name
     if not path.is_file():
         raise ParameterError(f"{name}: not written")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise ParameterError(f"{name}: unreadable ({error})")
     if not np.all(np.isfinite(data)):
         raise ParameterError(f"{name}: not a number in the data")
     return data
@@ -82,12 +85,17 @@ def admittance(folder, state):
 def core(folder, vdrv):
     # capacitances from both phase states; a switch's own pair from the state that opens it
     on_straight, on_cross = admittance(folder, 1), admittance(folder, 0)
-    capacitance = (on_straight.imag + on_cross.imag) / 2 / OMEGA
-    for pair in STRAIGHT:
-        capacitance[pair] = capacitance[pair[::-1]] = on_cross.imag[pair] / OMEGA
-    for pair in CROSS:
-        capacitance[pair] = capacitance[pair[::-1]] = on_straight.imag[pair] / OMEGA
-    capacitance = (capacitance + capacitance.T) / 2
+    average = (on_straight.imag + on_cross.imag) / 2 / OMEGA
+    average = (average + average.T) / 2
+    capacitance = average.copy()
+    for pairs, opened in ((STRAIGHT, on_cross), (CROSS, on_straight)):
+        for a, b in pairs:
+            # the open value stays across a closed switch too, so its ends take the difference to keep their
+            # capacitance to ground
+            across = (opened.imag[a, b] + opened.imag[b, a]) / 2 / OMEGA
+            capacitance[a, b] = capacitance[b, a] = across
+            capacitance[a, a] += average[a, b] - across
+            capacitance[b, b] += average[a, b] - across
 
     # conductance against overdrive from the +-1 mV steps at tx_p (quad on Q) and rx_p (quad on I)
     up, down = table(folder, "dc_1_1m.dat"), table(folder, "dc_1_-1m.dat")
@@ -126,6 +134,22 @@ def crossings(time, signal, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def edges(time, wave, high, rising):
+    # an edge's own 10 and 90% crossings lie within a quarter period of its mid-rail crossing; an edge cut by the
+    # record's start or end lacks one and is dropped
+    middle = crossings(time, wave, high / 2, rising)
+    first = crossings(time, wave, (0.1 if rising else 0.9) * high, rising)
+    last = crossings(time, wave, (0.9 if rising else 0.1) * high, rising)
+    instants, spans = [], []
+    for instant in middle:
+        before = first[(first < instant) & (first > instant - TM / 4)]
+        after = last[(last > instant) & (last < instant + TM / 4)]
+        if before.size and after.size:
+            instants.append(instant)
+            spans.append(after[0] - before[-1])
+    return np.array(instants), np.array(spans)
+
+
 def clocks(folder, vdd):
     data = table(folder, "gates.dat")
     time = data[:, 0]
@@ -140,24 +164,18 @@ def clocks(folder, vdd):
     if first_rise.size == 0:
         raise ParameterError("gates.dat: I never rises in the last periods")
     origin = first_rise[0]
+    part = time >= origin
     gates = {}
     for gate, wave in waves.items():
-        part = time >= origin
-        edges = {}
+        found = {}
         for label, rising in (("rise", True), ("fall", False)):
-            middle = crossings(time[part], wave[part], high[gate] / 2, rising)
-            low = crossings(time[part], wave[part], 0.1 * high[gate], rising)
-            top = crossings(time[part], wave[part], 0.9 * high[gate], rising)
-            count = min(middle.size, low.size, top.size, 3)
-            if count < 2:
-                raise ParameterError(f"gates.dat: {gate} has fewer than two {label} edges in the last periods")
-            # each 10 or 90 percent crossing nearest its mid-rail crossing
-            low = np.array([low[np.argmin(abs(low - crossing))] for crossing in middle[:count]])
-            top = np.array([top[np.argmin(abs(top - crossing))] for crossing in middle[:count]])
+            instants, spans = edges(time[part], wave[part], high[gate], rising)
+            if instants.size < 2:
+                raise ParameterError(f"gates.dat: {gate} has fewer than two whole {label} edges in the last periods")
             # a circular mean, since I's own edges sit either side of the period's end
-            edges[label] = np.angle(np.mean(np.exp(2j * np.pi * (middle[:count] - origin) / TM))) / (2 * np.pi) * TM % TM
-            edges[label + "_time"] = np.mean(abs(top - low)) / 0.8
-        gates[gate] = (edges["rise"], edges["fall"], edges["rise_time"], edges["fall_time"], high[gate])
+            found[label] = np.angle(np.mean(np.exp(2j * np.pi * (instants - origin) / TM))) / (2 * np.pi) * TM % TM
+            found[label + "_time"] = np.mean(spans) / 0.8
+        gates[gate] = (found["rise"], found["fall"], found["rise_time"], found["fall_time"], high[gate])
 
     # wake-up delays: receiver and divider released at 1 ns, drivers at 10 ns
     clock_rise = crossings(time, clk_i, vdd / 2, True)

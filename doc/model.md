@@ -39,9 +39,9 @@ nothing is typed in from a schematic.
 
 | parameter | block run | deck |
 |---|---|---|
-| capacitance matrix C | `rfcore` with its phases held in both states, twelve .ac drives at 2.45 GHz; a switch's own pair is taken from the state that opens it | `benches/model_core.sp` |
+| capacitance matrix C | `rfcore` with its phases held in both states, twelve .ac drives at 2.45 GHz; a switch's own pair is taken from the state that opens it, and each node keeps the capacitance to ground of the held states | `benches/model_core.sp` |
 | g_table, switch scales | the same held core, dc steps of +-1 mV across a closed switch against common-mode voltage; scales from the real part at the carrier | `benches/model_core.sp` |
-| gate edges, duty, I-to-Q spacing, levels | `clkrx`, `qdiv` and `rfcore` with every ring node in 50 ohm, the four gate nodes over the last periods | `benches/model_clock.sp` |
+| gate edges, duty, I-to-Q spacing, levels | `clkrx`, `qdiv` and `rfcore` with every ring node in 50 ohm, the four gate nodes over the last periods, leaving out an edge cut by the start or end of that record | `benches/model_clock.sp` |
 | wake-up delays | the same run: clk_i after the divider's release, the drivers' supply after drv_en | `benches/model_clock.sp` |
 | L1, L2, M, R1, R2, lead capacitance | one `coil2` with the ring's own values, .ac at 2.45 GHz | `benches/model_coil.sp` |
 
@@ -58,15 +58,26 @@ the specification holds to 0.5 dB at every corner. Figures from `signoff sim sig
 
 | corner | model loss (dB) | transistor loss (dB) | il_error_db | model isolation (dB) | transistor isolation (dB) |
 |---|---|---|---|---|---|
-| tt | 3.30 | 3.38 | 0.081 | 21.42 | 20.19 |
-| ss_cold | 3.50 | 3.54 | 0.042 | 19.10 | 21.38 |
-| ss_hot | 3.54 | 3.63 | 0.091 | 19.77 | 22.63 |
-| ff_hot | 3.40 | 3.49 | 0.088 | 19.41 | 18.75 |
+| tt | 3.31 | 3.38 | 0.066 | 21.35 | 20.19 |
+| ss_cold | 3.49 | 3.54 | 0.051 | 19.42 | 21.38 |
+| ss_hot | 3.57 | 3.63 | 0.056 | 19.97 | 22.63 |
+| ff_hot | 3.42 | 3.49 | 0.072 | 19.35 | 18.75 |
 
-The centre isolation agrees less well, to 2.9 dB (ss_hot), and the model reads it low at both slow corners;
-no row holds the model to it. With the planted fault that winds coil2's second winding the wrong way, the
-model's loss at tt moves from 3.30 to 13.60 dB and the transistors' from 3.38 to 13.73 dB, so the model
-follows the coil through its block run.
+The centre isolation agrees less well, to 2.7 dB (ss_hot), and the model reads it low at both slow corners; no
+row holds the model to it. The difference lies in the direct term A at RX. The model's A differs from the
+transistors' by nearly the same phasor at every corner, 45 to 49 dB under the TX source voltage, while the folded
+image B agrees to 0.8 dB. Most of it comes from g_table, which is taken with the gate held high and the channel
+swept, so at an overdrive x it carries the body effect of a channel at vdrv - x. During an edge the channel sits
+near 0 V, where a switch at ss_cold conducts 15.5 mS at 0.55 V of overdrive against 5.0 mS in the table, so the
+model's switches close late and open early. Given a table against gate and channel voltage, swept on one kit
+switch of 240 um at each corner, the model with the parameters of these runs reads 20.51 dB at ss_cold and
+21.74 dB at ss_hot, 0.9 dB under the transistors, and its loss agrees to 0.02 dB at every corner. The gates are
+not the cause, because the model driven by the gate waveforms of the transistor run itself moves by less than
+0.1 dB. Such a table needs a block run that sweeps the gate level as well, which `benches/model_core.sp` does not
+make, so it is not yet part of the model.
+
+With the planted fault that winds coil2's second winding the wrong way, the model's loss at tt moves from 3.31 to
+13.61 dB and the transistors' from 3.38 to 13.73 dB, so the model follows the coil through its block run.
 
 ## Records
 
@@ -81,23 +92,24 @@ worst over carrier phase.
 
 | tone (GHz) | loss (dB) | isolation (dB) |
 |---|---|---|
-| 2.3862 | 3.19 | 52.47 |
-| 2.3990 | 3.21 | 52.54 |
-| 2.4117 | 3.22 | 52.49 |
-| 2.4245 | 3.23 | 52.29 |
-| 2.4372 | 3.25 | 51.93 |
-| 2.4500 | 3.30 | 21.42 |
-| 2.4628 | 3.28 | 50.74 |
-| 2.4755 | 3.30 | 49.96 |
-| 2.4827 | 3.31 | 49.49 |
-| 2.4883 | 3.32 | 49.10 |
-| 2.5010 | 3.34 | 48.19 |
-| 2.5138 | 3.36 | 47.25 |
+| 2.3862 | 3.21 | 49.96 |
+| 2.3990 | 3.22 | 49.85 |
+| 2.4117 | 3.23 | 49.64 |
+| 2.4245 | 3.25 | 49.33 |
+| 2.4372 | 3.26 | 48.92 |
+| 2.4500 | 3.31 | 21.35 |
+| 2.4628 | 3.29 | 47.85 |
+| 2.4755 | 3.31 | 47.21 |
+| 2.4827 | 3.32 | 46.83 |
+| 2.4883 | 3.33 | 46.52 |
+| 2.5010 | 3.35 | 45.80 |
+| 2.5138 | 3.37 | 45.05 |
 
-The model puts the band-edge isolation near 50 dB, where `ring_tx` on transistors reads 34.0 and 33.4 dB at
-tt, so the model's edge isolation is not to be used as a figure of the circuit. The cause has not been run
-down. The model leaves out the gate-edge feedthrough and the junctions, and its switch table is taken at the
-gate's high level. At the centre, where the folded image dominates, the two agree to 1.2 dB at tt.
+The model puts the band-edge isolation between 45 and 50 dB, where `ring_tx` on transistors reads 34.0 and
+33.4 dB at tt, so the model's edge isolation is not to be used as a figure of the circuit. Most of the
+difference comes from the switch table, as at the centre (Agreement with the transistors). With the table
+against gate and channel voltage, the model at tt reads 36.6 dB at 2.3990 GHz and 35.8 dB at 2.4827 GHz. At the
+centre, where the folded image dominates, the two agree to 1.2 dB at tt.
 
 `make model-spectrum`: the lines at ANT and RX up to 10 GHz for a 0 dBm tone at 2.45 GHz, each the worst over
 carrier phase, against the available TX power. The products of the switched branch sit at fin +- 2fm and
@@ -105,31 +117,31 @@ fin +- 4fm; fin - 4fm is -fm and lands on the same line as fin - 2fm.
 
 | line | frequency (GHz) | ANT (dBc) | RX (dBc) |
 |---|---|---|---|
-| fin - 2fm and fin - 4fm | 0.817 | -19.3 | -14.0 |
-| 2 fm | 1.633 | -61.7 | -56.5 |
-| fin | 2.450 | -3.2 | -21.4 |
-| 4 fm | 3.267 | -59.2 | -54.1 |
-| fin + 2fm | 4.083 | -17.9 | -13.5 |
-| 6 fm | 4.900 | -56.1 | -52.7 |
-| fin + 4fm | 5.717 | -19.3 | -20.7 |
-| 8 fm | 6.533 | -62.5 | -56.9 |
-| fin + 6fm | 7.350 | -30.1 | -29.2 |
-| 10 fm | 8.167 | -56.5 | -53.3 |
-| fin + 8fm | 8.983 | -29.1 | -27.2 |
-| 12 fm | 9.800 | -58.0 | -55.2 |
+| fin - 2fm and fin - 4fm | 0.817 | -19.4 | -14.1 |
+| 2 fm | 1.633 | -61.5 | -56.4 |
+| fin | 2.450 | -3.2 | -21.3 |
+| 4 fm | 3.267 | -59.3 | -54.1 |
+| fin + 2fm | 4.083 | -17.9 | -13.6 |
+| 6 fm | 4.900 | -55.9 | -52.6 |
+| fin + 4fm | 5.717 | -19.4 | -20.7 |
+| 8 fm | 6.533 | -62.3 | -56.9 |
+| fin + 6fm | 7.350 | -30.2 | -29.1 |
+| 10 fm | 8.167 | -56.3 | -53.3 |
+| fin + 8fm | 8.983 | -29.2 | -27.3 |
+| 12 fm | 9.800 | -57.8 | -55.3 |
 
 `make model-duty`: loss and isolation at 2.45 GHz, worst over carrier phase, with the duty cycle of I and Q set
 from 45 to 55% and each complement sharing its phase's edges, as the divider's outputs do.
 
 | duty of I and Q (%) | loss (dB) | isolation (dB) |
 |---|---|---|
-| 45 | 3.41 | 23.18 |
-| 47 | 3.34 | 22.13 |
-| 49 | 3.32 | 21.24 |
-| 50 | 3.32 | 21.12 |
-| 51 | 3.32 | 21.25 |
-| 53 | 3.34 | 22.11 |
-| 55 | 3.41 | 23.18 |
+| 45 | 3.43 | 23.31 |
+| 47 | 3.36 | 22.12 |
+| 49 | 3.33 | 21.18 |
+| 50 | 3.33 | 21.06 |
+| 51 | 3.33 | 21.19 |
+| 53 | 3.36 | 22.10 |
+| 55 | 3.43 | 23.31 |
 
 A duty error costs loss and, in this model, raises the centre isolation slightly. The clock chain holds the
 duty to 49.3 to 51.1% over the corners (the model bench's `duty_i_pct` and `duty_q_pct`).
