@@ -221,3 +221,73 @@ Review of the first cut and of the drawn core
      - A fourth-phase limit of 1% trips on a 0.5% 3 theta term that moves the loss by 0.045 dB.
      - Only a residual above 10% of ``|A| + |B|`` fails a run; below it half the residual is added.
      - Measurement tests with a known 3 theta term of each sign and a residual above 10%.
+
+Review of the signed-off single-path macro
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 38
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - The TX port reflects -5.5 dB worst over carrier phase (tt to ff_hot), about 1 dB of the loss, and no
+       document gives a port match; the TX source was always an ideal 50 ohm.
+     - ``ring_tx`` and ``ring_rx`` print the return loss at TX and ANT, worst over carrier phase, at the centre
+       and at the edge tones, and the power the TX source delivers. The trade of return loss against
+       isolation was swept over the cells' cross and shunt capacitors and windings; windings of 3.465 nH gain
+       0.26 dB at TX and 1.8 dB at ANT for 0.76 dB of isolation at ff_hot. The 10 dB aim at TX is out of
+       reach of the cells' values and is listed in ``signoff/pending`` as ``port_match_tx``.
+     - ``return_tx_db`` and ``return_ant_db`` at every corner; measurement tests of a known reflection of
+       each sign, the worst phase and a mismatched source; ``make match-trade`` and ``make match-ends``
+       (``doc/notes/port-match-trade.rst``); ``make source-mismatch``, TX source of +-0.3 reflection at tt.
+   * - F2
+     - The gates rise in 83 ps and fall in 51 ps at tt (10 to 90%), so a phase and its complement leave
+       common-mode lines of -28 dBm at 4 fm at ANT and RX (ff_hot -26 dBm, RX -23 dBm at 6 fm).
+     - DRIVER_FIX
+     - ``ring_tx`` prints every gate's rise and fall and ``gate_edge_imbalance_pct``, and the differential
+       and common-mode lines at fm to 8 fm at ANT and RX, at every corner; ``clockchain`` prints the gate
+       edges with the crossings (``make clock-corners``, run by CI); measurement test of purely
+       common-mode and purely differential lines.
+   * - F3
+     - The coils were ideal, never varied, and not specified for the integrator.
+     - The datasheet specifies the coil pair and the tolerance that the figures hold with. ``coil2`` and
+       ``ring.spice`` take inductance and resistance scales, the whole set and one cell at a time.
+     - ``make coil-tolerance``, eight cases at ff_hot (``doc/notes/coil-tolerance.rst``).
+   * - F4
+     - The signed-off figures have no wiring resistance; ff_hot never ran on the resistance extraction.
+     - Open.
+     - Open: ``rf_path_resistance`` in ``signoff/pending``.
+   * - F5
+     - The model's parameter files read Ib's fall edge as 765 ps at ss_cold and 539 ps at ss_hot.
+     - Edges cut by the record's ends are dropped. The capacitance across a closed switch was also corrected.
+       The model's isolation stays 2.0 to 2.7 dB off the transistors' at the slow corners, from the switch
+       conductance table's body effect near threshold (the real-number model's description).
+     - ``tests/test_model_parameters.py`` with an edge on the cut; the ``model`` bench at every corner.
+   * - F6
+     - The datasheet's minimum isolation with mismatch quoted the tt samples alone.
+     - The minimum is the lowest sample at any corner run.
+     - ``make ring-mismatch-fast`` on the final core, quoted in the datasheet.
+   * - F7
+     - The crossed corners ran on the first-cut schematic without ``ring_tx``.
+     - Open.
+     - Open: ``crossed_corners_extracted`` in ``signoff/pending``.
+   * - F8
+     - The datasheet asked for a tracking clock while the edges ran with the clock fixed.
+     - The datasheet states both clock modes.
+     - ``make tracking-clock``, 2.40 and 2.48 GHz at tt and ff_hot.
+   * - F9
+     - The ANT-to-TX isolation was published nowhere.
+     - ``ring_rx`` prints it as ``iso_ant_tx_db``, and the datasheet gives it.
+     - ``ring_rx`` at every corner.
+   * - F10
+     - The switch on-resistance was quoted three ways in three documents.
+     - The datasheet quotes the model bench's figure at each corner; the other documents point to it.
+     - ``model`` bench, ``switch_on_ohm``.
+   * - F11
+     - The core's DRC runs without density and antenna rules, and no document says so.
+     - Open.
+     - Open: ``drc_rule_note`` in ``signoff/pending``.
