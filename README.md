@@ -110,7 +110,7 @@ plus and minus one.
 
 | block | kind | content |
 |---|---|---|
-| `swquad` | xschem leaf | four sg13_lv_nmos switches of 240 um at 0.13 um, body at vss (3.0 ohm at tt, 4.3 ohm at ss and 70 C) |
+| `swquad` | xschem leaf | four sg13_lv_nmos switches of 240 um at 0.13 um, body at vss (on-resistance in the datasheet) |
 | `latcap` | xschem leaf | two cross arms of 0.8 pF, each two cap_cmim of 16.2 um with their plates swapped, and 58 fF end shunts |
 | `swdrv` | xschem leaf | NAND enable gate and three inverters (taper 2.6, 2.7, 3.5) into about 1 pF of switch gates, vdd-domain pull-down |
 | `hdr` | xschem leaf | 384 um sg13_lv_pmos header from vdrv, its gate driven from vdrv, 15 pF cap_cmim on the rail |
@@ -179,10 +179,17 @@ loss and against the isolation) and printed, and a residual above 10% of |A| + |
 The measurement also fails on a missing, garbled, zeroed or unsettled run, on a phase step other than 120 or
 180 +- 1 degrees and on a second tone.
 
+The return loss of the driven port comes from the same runs. With the source's emf e and the port's
+differential voltage v, the reflection is 2v/e - 1, solved in A and B like every other output, and its worst
+over carrier phase carries half the fourth run's residual. The clock term C is left out of it, because it is
+emitted at the port rather than reflected. The lines at fm to 8fm at ANT and RX are solved the same way, C
+included, and are given as the differential voltage's power into 100 ohm and the common-mode voltage's power
+into the 25 ohm that the legs' terminations present to it.
+
 | bench | what it runs | figures |
 |---|---|---|
-| `ring_tx` | TX at the centre at four phases (25 ns each), then 2.3990 and 2.4827 GHz alone (57.6 and 73.6 ns) | `loss_db`, `iso_db`, residuals and their penalties, `power_mw`, duty cycles and I-to-Q spacing of the gates, `vpeak_tx_v` |
-| `ring_rx` | ANT at the centre at four phases | `loss_db`, `iso_tx_db`, residuals and their penalties |
+| `ring_tx` | TX at the centre at four phases (25 ns each), then 2.3990 and 2.4827 GHz alone (57.6 and 73.6 ns) | `loss_db`, `iso_db`, `return_tx_db` at the centre and each edge, the power the TX source delivers, residuals and their penalties, `power_mw`, duty cycles, I-to-Q spacing and 10 to 90% edges of the gates, differential and common-mode lines at fm to 8fm at ANT and RX, `vpeak_tx_v` |
+| `ring_rx` | ANT at the centre at four phases | `loss_db`, `return_ant_db`, `iso_ant_tx_db`, residuals and their penalties |
 | `wakeup` | en at 5 ns through the co-simulated sequencer, three phases, each in its own ngspice process | `wakeup_ns`, `settle_ns`, `ready_ns` |
 | `spur` | TX centre tone with a 20 mVpp square wave at fm/64 on vdrv, three phases, 64 Tm window | `spur_dbc` |
 | `pdown` | en low, sequencer as kit transistors, vdd and vdrv equal and split to 1.08 and 1.32 V | `current_ua`, the worst of the three |
@@ -230,6 +237,11 @@ Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Python 3 and t
 | `make ring-mismatch-fast` | ten mismatch samples of `ring_tx` at ff_hot |
 | `make crossed` | every block's shortest bench at the crossed corners of `corners/crossed.toml`, and the clock chain with split supplies |
 | `make rf-resistance` | Magic's resistance extraction of the core, `rf_path`, and `ring_tx` at ss_hot on that netlist |
+| `make match-trade` | the model's sweep of return loss and isolation over the cells' capacitors and windings at tt and ff_hot |
+| `make match-ends` | `ring_tx` and `ring_rx` at tt and ff_hot at both ends of that trade, one of them drawn in a copy of the tree |
+| `make source-mismatch` | `ring_tx` at tt from a TX source reflecting 0.3 at 0 and 180 degrees (`corners/ring_cases.toml`) |
+| `make tracking-clock` | `ring_tx` at the centre with clk_in at fin / 1.5 for 2.40 and 2.48 GHz, tt and ff_hot |
+| `make coil-tolerance` | `ring_tx` at ff_hot with each coil value at the end of its tolerance, one case a run |
 | `make iip3` | the two-tone intercept at the typical corner |
 | `make powerup` | the power-up run at every corner; fails if an output rises or the current passes 4 uA |
 | `make seq-flow`, `make seq-bench` | the sequencer's flow and its bench around the model |

@@ -14,7 +14,7 @@ node voltages and i_c the two winding currents of coil pair c,
     M_c di_c/dt + R_c i_c = A_c' v
 
 where C is the core's capacitance matrix with the coil leads added on its diagonal, G_port holds 1/(50 ohm) on
-each TX, ANT and RX leg, i_tx is the Norton current of the two TX sources, A_c maps a pair's windings onto
+each TX, ANT and RX leg, i_tx is the Norton current of the two sources at TX (or at ANT, with `+drive_node=2`), A_c maps a pair's windings onto
 their end nodes (winding one from a_p to b_p, winding two from b_n to a_n), and M_c = [[L1, M], [M, L2]],
 R_c = diag(R1, R2). Each quad is a commutator of four switches. A switch conducts
 
@@ -145,3 +145,10 @@ from 45 to 55% and each complement sharing its phase's edges, as the divider's o
 
 A duty error costs loss and, in this model, raises the centre isolation slightly. The clock chain holds the
 duty to 49.3 to 51.1% over the corners (the model bench's `duty_i_pct` and `duty_q_pct`).
+
+`make match-trade`: the trade of port match against isolation. The model bench runs at tt and ff_hot for their
+parameters, and each point of a grid adds a change of every cell's cross capacitance, end shunts and windings to
+the parameter file, then runs the centre at four carrier phases driven at TX and at ANT and both band-edge tones.
+It prints loss, the worst isolation over centre and edges, the TX and ANT return loss and the ANT-to-TX isolation
+of each point within 1 dB of the unchanged isolation, and writes every point to build/records/match-CORNER.csv.
+The run on the cells of 3.3 nH windings and its transistor checks are in `doc/notes/port-match-trade.rst`.
