@@ -71,7 +71,61 @@ meas tran ivdd avg vvdd#branch from=$&t0 to=$&tp > /dev/null
 meas tran ivdrv avg vvdrv#branch from=$&t0 to=$&tp > /dev/null
 let power_vdd_mw = -ivdd*vsup*1e3
 let power_vdrv_mw = -ivdrv*vdrive*1e3
+
+* gate edges, 10 to 90%, over the same periods
+* every time is cleared before its measure, so one that fails leaves an edge out of range
+let low = 0.1*vdrive
+let high = 0.9*vdrive
+let rise_sum = 0
+let fall_sum = 0
+let imbalance = 0
+let missed = 0
+foreach gate gi gib gq gqb
+  let rise_gate = 0
+  let fall_gate = 0
+  let k = 0
+  while k < ncyc
+    let ta = t0 + k*tm - 0.1*tm
+    let rise_start = 0
+    let rise_end = 0
+    let fall_start = 0
+    let fall_end = 0
+    meas tran rise_start when v(xcore.$gate)=low rise=1 td=$&ta > /dev/null
+    meas tran rise_end when v(xcore.$gate)=high rise=1 td=$&rise_start > /dev/null
+    meas tran fall_start when v(xcore.$gate)=high fall=1 td=$&ta > /dev/null
+    meas tran fall_end when v(xcore.$gate)=low fall=1 td=$&fall_start > /dev/null
+    let rise_time = rise_end - rise_start
+    let fall_time = fall_end - fall_start
+    if (rise_time <= 0) | (rise_time > tm/2) | (fall_time <= 0) | (fall_time > tm/2)
+      let missed = missed + 1
+    end
+    let rise_gate = rise_gate + rise_time
+    let fall_gate = fall_gate + fall_time
+    let k = k + 1
+  end
+  let rise_sum = rise_sum + rise_gate
+  let fall_sum = fall_sum + fall_gate
+  let gap = 200*abs(rise_gate - fall_gate)/(rise_gate + fall_gate)
+  if gap > imbalance
+    let imbalance = gap
+  end
+  if missed = 0
+    let rise_ps = rise_gate/ncyc*1e12
+    let fall_ps = fall_gate/ncyc*1e12
+    echo "rise_{$gate}_ps = $&rise_ps"
+    echo "fall_{$gate}_ps = $&fall_ps"
+  end
+end
+let gate_rise_ps = rise_sum/(4*ncyc)*1e12
+let gate_fall_ps = fall_sum/(4*ncyc)*1e12
+let gate_edge_imbalance_pct = imbalance
+
 print skew_i_ps skew_ib_ps skew_q_ps skew_qb_ps spread_ps
 print overlap_i_ps overlap_q_ps duty_i_pct duty_q_pct power_vdd_mw power_vdrv_mw
+if missed > 0
+  echo "clockchain: $&missed gate edges not found"
+else
+  print gate_rise_ps gate_fall_ps gate_edge_imbalance_pct
+end
 .endc
 .end

@@ -52,15 +52,21 @@ foreach th 000 120 240 180
     echo "duty_q_pct = $&duty_q_pct"
     echo "iq_spacing_ps = $&iq_spacing_ps"
 
-    * gate edges, 10 to 90%
+    * gate edges, 10 to 90%; a measure that fails keeps the value set before it, so the edge is left out
     let low = 0.1*vdrvc
     let high = 0.9*vdrvc
     let rise_sum = 0
     let fall_sum = 0
     let imbalance = 0
+    let missed = 0
     foreach gate gi gib gq gqb
+      let rise = 0
+      let fall = 0
       meas tran rise trig v(xdut.xring.xcore.$gate) val=$&low rise=15 targ v(xdut.xring.xcore.$gate) val=$&high rise=15 > /dev/null
       meas tran fall trig v(xdut.xring.xcore.$gate) val=$&high fall=15 targ v(xdut.xring.xcore.$gate) val=$&low fall=15 > /dev/null
+      if (rise <= 0) | (fall <= 0)
+        let missed = missed + 1
+      end
       let rise_sum = rise_sum + rise
       let fall_sum = fall_sum + fall
       let gap = 200*abs(rise - fall)/(rise + fall)
@@ -74,9 +80,13 @@ foreach th 000 120 240 180
     end
     let gate_rise_ps = 2.5e11*rise_sum
     let gate_fall_ps = 2.5e11*fall_sum
-    echo "gate_rise_ps = $&gate_rise_ps"
-    echo "gate_fall_ps = $&gate_fall_ps"
-    echo "gate_edge_imbalance_pct = $&imbalance"
+    if missed > 0
+      echo "ring_tx: $&missed gate edges not found"
+    else
+      echo "gate_rise_ps = $&gate_rise_ps"
+      echo "gate_fall_ps = $&gate_fall_ps"
+      echo "gate_edge_imbalance_pct = $&imbalance"
+    end
   end
   linearize
   wrdata tx_c{$th}.dat emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n

@@ -425,9 +425,9 @@ proc drivers_chain {} {
                [drivers_device n 0.5 0.13 1 viagr {viagate 0 set_y_to_guard 0.52}]] \
         0 [list [drivers_device p 4 0.13 2 viagl] [drivers_device p 4 0.13 2] \
                [drivers_device n 4 0.13 2] [drivers_device n 4 0.13 2 viagr]] \
-        1 [list [drivers_device p 4.5 0.18 4 viagl] [drivers_device n 3 0.18 2 viagr]] \
-        2 [list [drivers_device p 4.4 0.13 10 viagl] [drivers_device n 4 0.13 5 viagr]] \
-        3 [list [drivers_device p 4.4 0.18 25 viagl] [drivers_device n 4.5 0.18 12] \
+        1 [list [drivers_device p 4.5 0.18 4 viagl] [drivers_device n 3.5 0.18 2 viagr]] \
+        2 [list [drivers_device p 4.4 0.13 16 viagl] [drivers_device n 4.1 0.18 5 viagr]] \
+        3 [list [drivers_device p 4.4 0.18 30 viagl] [drivers_device n 4.5 0.18 7] \
                [drivers_device n 4 0.13 1 viagr]]]
     set p_devices {e 1 0 2 1 1 2 1 3 1}
 

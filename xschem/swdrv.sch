@@ -44,39 +44,43 @@ C {lab_pin.sym} 20 370 0 1 {name=l19 lab=n1}
 C {lab_pin.sym} 20 340 0 1 {name=l20 lab=vdrv_sw}
 T {w=18u l=0.18u  taper 2.6} -40 400 0 0 0.2 0.2 {}
 T {long l: length mismatch 1.0 against 2.2%} -40 422 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 340 0 0 {name=M6 l=0.18u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 340 0 0 {name=M6 l=0.18u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 310 0 1 {name=l21 lab=n1}
 C {lab_pin.sym} 280 340 0 0 {name=l22 lab=n0}
 C {lab_pin.sym} 320 370 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 320 340 0 1 {name=l24 lab=vss}
-T {w=6u l=0.18u  same l as M5} 260 400 0 0 0.2 0.2 {}
+T {w=7u l=0.18u  same l as M5} 260 400 0 0 0.2 0.2 {}
 T {so rise and fall track the corners} 260 422 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 340 0 0 {name=M7 l=0.13u w=44u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {7u for M8's longer gate} 260 444 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 340 0 0 {name=M7 l=0.13u w=70.4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 310 0 1 {name=l25 lab=vdrv_sw}
 C {lab_pin.sym} 580 340 0 0 {name=l26 lab=n1}
 C {lab_pin.sym} 620 370 0 1 {name=l27 lab=n2}
 C {lab_pin.sym} 620 340 0 1 {name=l28 lab=vdrv_sw}
-T {w=44u  taper 2.7} 560 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 340 0 0 {name=M8 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w=70.4u  early n2 rise starts the gate fall} 560 400 0 0 0.2 0.2 {}
+T {ahead, which sets the overlaps} 560 422 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 340 0 0 {name=M8 l=0.18u w=20.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 310 0 1 {name=l29 lab=n2}
 C {lab_pin.sym} 880 340 0 0 {name=l30 lab=n1}
 C {lab_pin.sym} 920 370 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 920 340 0 1 {name=l32 lab=vss}
-T {w=20u  taper 2.7} 860 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=M9 l=0.18u w=110u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {w=20.5u l=0.18u  late n2 fall holds the gate rise} 860 400 0 0 0.2 0.2 {}
+T {long l keeps the overlaps from ss to ff} 860 422 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=M9 l=0.18u w=132u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 650 0 1 {name=l33 lab=vdrv_sw}
 C {lab_pin.sym} -20 680 0 0 {name=l34 lab=n2}
 C {lab_pin.sym} 20 710 0 1 {name=l35 lab=out}
 C {lab_pin.sym} 20 680 0 1 {name=l36 lab=vdrv_sw}
-T {w=110u l=0.18u  taper 3.5 into about 1 pF} -40 740 0 0 0.2 0.2 {}
-T {of switch gates and route} -40 762 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 680 0 0 {name=M10 l=0.18u w=54u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w=132u l=0.18u  10 to 90% rise equal to the fall} -40 740 0 0 0.2 0.2 {}
+T {into about 1 pF of switch gates and route} -40 762 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 680 0 0 {name=M10 l=0.18u w=31.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 650 0 1 {name=l37 lab=out}
 C {lab_pin.sym} 280 680 0 0 {name=l38 lab=n2}
 C {lab_pin.sym} 320 710 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 320 680 0 1 {name=l40 lab=vss}
-T {w=54u l=0.18u  sets the gate crossings} 260 740 0 0 0.2 0.2 {}
-T {to meet within 5 ps at tt} 260 762 0 0 0.2 0.2 {}
+T {w=31.5u l=0.18u  fall as slow as the rise} 260 740 0 0 0.2 0.2 {}
+T {so a phase and its complement cancel} 260 762 0 0 0.2 0.2 {}
+T {their gate charge} 260 784 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 680 0 0 {name=M11 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 650 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 580 680 0 0 {name=l42 lab=en}

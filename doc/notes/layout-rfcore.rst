@@ -8,8 +8,8 @@ records what the capacitance extraction does not show and what the extraction co
 Device count and simulation time
 --------------------------------
 
-Magic extracts 758 transistors, one a finger. ``layout/join_fingers.py`` joins them into the 63 of the schematic,
-keeping all 210 extracted capacitors. On the same machine and load, at tt, one ``ring_tx`` run (four centre
+Magic extracts 782 transistors, one a finger. ``layout/join_fingers.py`` joins them into the 63 of the schematic,
+keeping all 224 extracted capacitors. On the same machine and load, at tt, one ``ring_tx`` run (four centre
 phases and the two edges, before the edge leads were lengthened) took 257 s of ngspice analysis time on the
 extracted core against 254 s on the schematic, and one ``wakeup`` phase 197 to 199 s of CPU time against 197
 to 211 s. The extracted core therefore costs nothing measurable, well inside the 1.5 times that the CI budget
@@ -29,8 +29,10 @@ against 18.92 dB), so the shunt capacitors of the cells were not retuned.
 Gate routes
 -----------
 
-The I and Q driver chains are mirror images. The extracted gate nets are gi 186.18 fF and gq 185.67 fF (0.3%
-apart), gib 191.94 fF and gqb 191.66 fF (0.15%), against the 2% budget.
+The I and Q driver chains are mirror images. The extracted gate nets, each the sum of Magic's capacitances on the
+net, are gi 185.74 fF and gq 185.23 fF (0.3% apart), gib 191.53 fF and gqb 191.25 fF (0.15%), against the 2%
+budget. The drivers of balanced edges (``drivers-balanced-edges.rst``) keep the chain's width, because the five PMOS
+fingers added to the last stage equal the five NMOS fingers taken from it.
 
 Wiring resistance
 -----------------

@@ -49,9 +49,10 @@ The RF pins sit at 0 V DC through their terminations and must not be driven with
 | vdrv, independent of vdd | 1.08 | 1.20 | 1.32 | V |
 | junction temperature | -20 | 27 | 70 | C |
 | TX drive, available power of each tone | | 0 | 0 | dBm |
-| clk_in frequency (2 fm, with fin = 3 fm) | | 1.6333 | | GHz |
+| clk_in frequency, fixed (2 fm, carrier anywhere in 2.40 to 2.48 GHz) | | 1.6333 | | GHz |
+| clk_in frequency, tracking the carrier (fin / 1.5) | 1.600 | | 1.653 | GHz |
 | clk_in level from 50 ohm | | 0 | | dBm |
-| source and load impedance, each leg | | 50 | | ohm |
+| source and load impedance, each leg to ground (25 ohm common mode, 100 ohm differential) | | 50 | | ohm |
 
 ## Electrical characteristics
 
