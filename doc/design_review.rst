@@ -247,7 +247,11 @@ Review of the signed-off single-path macro
    * - F2
      - The gates rise in 83 ps and fall in 51 ps at tt (10 to 90%), so a phase and its complement leave
        common-mode lines of -28 dBm at 4 fm at ANT and RX (ff_hot -26 dBm, RX -23 dBm at 6 fm).
-     - DRIVER_FIX
+     - The last stage of ``swdrv`` is a 132 um PMOS and a 31.5 um NMOS, so the gates rise and fall within 10% of
+       each other at every corner, and the stage before it keeps the gate overlaps where they were. The
+       common-mode line at 4 fm fell by under 1 dB at tt and ff_hot and by 4.6 dB at the slow corners; it
+       follows the overlap of a phase with its complement more than the edge times
+       (``doc/notes/drivers-balanced-edges.rst``).
      - ``ring_tx`` prints every gate's rise and fall and ``gate_edge_imbalance_pct``, and the differential
        and common-mode lines at fm to 8 fm at ANT and RX, at every corner; ``clockchain`` prints the gate
        edges with the crossings (``make clock-corners``, run by CI); measurement test of purely

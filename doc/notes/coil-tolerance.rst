@@ -7,16 +7,18 @@ ff_hot (1.32 V, 70 C), the corner of the lowest centre isolation. ``make coil-to
 and the case's ``--at`` parameter, each into its own folder ``build/signoff/coil-tolerance-CASE``. The core is
 Magic's capacitance extraction with the fingers joined (``build/layout/rfcore_joined.spice``), the receiver and
 divider are transistors from their schematics, the sequencer runs as RTL in co-simulation, and the coils are the
-lumped ``coil2`` model with 5 fF leads. The eight runs took 24 minutes on three cores (63 CPU minutes) on a
-shared machine.
+lumped ``coil2`` model with 5 fF leads. The eight runs took about 30 minutes on three cores of a shared machine.
 
 Each case changes one parameter of ``spice/ring.spice``, whose defaults give the nominal netlist.
 ``coil_l_scale`` scales every winding, ``coil_l_scale_ta``, ``coil_l_scale_ar``, ``coil_l_scale_a`` and
 ``coil_l_scale_b`` scale one cell, and ``coil_r_scale`` scales every winding's series resistance. The resistance
 follows the inductance, so a change of L keeps the Q. ``coil2`` has no temperature dependence, and every case,
-nominal included, uses the resistance that gives a winding Q = 15 (3.39 ohm), also at 70 C. The case
+nominal included, uses the resistance that gives a winding Q = 15 (3.56 ohm at 3.465 nH), also at 70 C. The case
 ``copper-70c`` raises it by 17% (copper's 0.39 %/K over 27 to 70 C), a winding Q of 12.8. The case ``arm-q-15``
-raises it by 1 + k = 1.7 to 5.76 ohm, a winding Q of 8.8, so that a differentially driven arm has Q = 15.
+raises it by 1 + k = 1.7 to 6.05 ohm, a winding Q of 8.8, so that a differentially driven arm has Q = 15.
+
+The figures below are from the final core (windings of 3.465 nH, drivers with equal gate edges); the TX return
+loss is the worst over carrier phase at the centre.
 
 .. list-table::
    :header-rows: 1
@@ -28,70 +30,82 @@ raises it by 1 + k = 1.7 to 5.76 ohm, a winding Q of 8.8, so that a differential
      - centre (dB)
      - 2.3990 GHz (dB)
      - 2.4827 GHz (dB)
+     - TX return (dB)
    * - ``nominal``
      - none
-     - 3.49
-     - 18.75
-     - 18.75
-     - 27.11
-     - 27.19
+     - 3.39
+     - 17.93
+     - 17.93
+     - 25.00
+     - 24.89
+     - 5.78
    * - ``l-plus-5``
-     - every winding 3.465 nH
-     - 3.36
-     - 17.99
-     - 17.99
-     - 25.50
-     - 25.41
+     - every winding 3.638 nH
+     - 3.31
+     - 17.17
+     - 17.17
+     - 23.61
+     - 23.39
+     - 6.03
    * - ``l-minus-5``
-     - every winding 3.135 nH
-     - 3.67
-     - 19.53
-     - 19.53
-     - 28.99
-     - 29.32
+     - every winding 3.292 nH
+     - 3.52
+     - 18.72
+     - 18.72
+     - 26.59
+     - 26.64
+     - 5.51
    * - ``k-0.65``
      - k = 0.65
-     - 3.61
-     - 19.23
-     - 19.23
-     - 28.20
-     - 28.41
+     - 3.47
+     - 18.41
+     - 18.41
+     - 25.92
+     - 25.90
+     - 5.62
    * - ``k-0.75``
      - k = 0.75
-     - 3.39
-     - 18.29
-     - 18.29
-     - 26.16
-     - 26.13
+     - 3.32
+     - 17.46
+     - 17.46
+     - 24.17
+     - 23.99
+     - 5.93
    * - ``arm-q-15``
-     - every winding 5.76 ohm
-     - 3.82
-     - 19.27
-     - 19.27
-     - 27.79
-     - 27.89
+     - every winding 6.05 ohm
+     - 3.74
+     - 18.49
+     - 18.49
+     - 25.66
+     - 25.59
+     - 5.83
    * - ``cell-ar-plus-2``
-     - ``xcoil_ar`` 3.366 nH
-     - 3.47
-     - 18.58
-     - 18.58
-     - 26.64
-     - 26.74
+     - ``xcoil_ar`` 3.534 nH
+     - 3.37
+     - 17.76
+     - 17.76
+     - 24.61
+     - 24.52
+     - 5.80
    * - ``copper-70c``
-     - every winding 3.96 ohm
-     - 3.57
-     - 18.88
-     - 18.88
-     - 27.28
-     - 27.37
+     - every winding 4.16 ohm
+     - 3.47
+     - 18.07
+     - 18.07
+     - 25.16
+     - 25.07
+     - 5.79
 
 Every case met both rows (loss of 6.0 dB or less, isolation of 15 dB or more), and none missed. The nominal run
-reads 18.75 dB at the centre, as the whole sign-off run does, so the added parameters leave the netlist
-unchanged. The isolation is lowest at the centre in every case. A larger arm inductance (L +5% or k = 0.75)
-lowers it most, by 0.76 dB at L +5%. A lower Q raises the isolation and costs loss, 0.33 dB at an arm Q of 15.
-Loss was run at ff_hot alone, and its own worst corner, ss_hot (3.63 dB nominal), was not run with these cases.
+reads 17.93 dB at the centre, as ``ring_tx`` at ff_hot does in the whole sign-off run, so the added parameters
+leave the netlist unchanged. The isolation is lowest at the centre in every case. A larger arm inductance (L +5%
+or k = 0.75) lowers it most, by 0.76 dB at L +5%, to 17.17 dB. A lower Q raises the isolation and costs loss,
+0.35 dB at an arm Q of 15. Loss was run at ff_hot alone, and its own worst corner, ss_hot, was not run with these
+cases. The first run of the same cases, on windings of 3.3 nH and the earlier drivers, read 17.99 to 19.53 dB
+and met every row as well.
 
-The offset cell was chosen by running each cell at 0.98 and 1.02 of its inductance, with ``signoff sim
+The offset cell was chosen on windings of 3.3 nH and the earlier drivers by running each cell at 0.98 and 1.02 of
+its inductance, with ``signoff sim
 signoff/dipring.toml ring_tx --corner ff_hot --samples 0 -j 1 --at coil_l_scale_CELL=SCALE --out
 build/signoff/coil-survey-CELL-SCALE``, three at a time. The two reciprocal cells move the centre isolation by
 about 0.17 dB either way and the two cells of the switched branch by 0.03 dB or less. ``xcoil_ar`` at +2% read

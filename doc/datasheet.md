@@ -170,11 +170,11 @@ typical values below, with 5 fF of lead capacitance at each end.
 
 | parameter | min | typ | max | unit | conditions |
 |---|---|---|---|---|---|
-| inductance of each winding, lw | 3.135 | 3.30 | 3.465 | nH | 2.45 GHz |
+| inductance of each winding, lw | 3.292 | 3.465 | 3.638 | nH | 2.45 GHz |
 | coupling of the two windings, k | 0.65 | 0.70 | 0.75 | | 2.45 GHz |
 | Q of each winding | 8.8 | 15 | 15 | | 2.45 GHz, 70 C |
-| series resistance of each winding, 2 pi f lw / Q | 3.22 | 3.39 | 5.76 | ohm | 2.45 GHz, 70 C |
-| inductance of a differentially driven arm, lw(1 + k) | | 5.61 | | nH | 2.45 GHz |
+| series resistance of each winding, 2 pi f lw / Q | 3.38 | 3.56 | 6.05 | ohm | 2.45 GHz, 70 C |
+| inductance of a differentially driven arm, lw(1 + k) | | 5.89 | | nH | 2.45 GHz |
 | Q of a differentially driven arm | 15 | 25.5 | 25.5 | | 2.45 GHz, 70 C |
 | inductance of one cell against the other three | -2 | | +2 | % | |
 | lowest self-resonance of the pair | 6.53 | | | GHz | differential and common mode |
@@ -182,10 +182,10 @@ typical values below, with 5 fF of lead capacitance at each end.
 
 The min and max columns are the tolerance that the figures hold with. Each value was run alone at ff_hot, the
 corner of the lowest isolation, with the other coil values typical, and loss and isolation met their limits in
-every case (table below). A copper winding with Q = 15 at 27 C reaches 3.96 ohm at 70 C, inside that range.
+every case (table below). A copper winding with Q = 15 at 27 C reaches 4.16 ohm at 70 C, inside that range.
 Combinations of these values were not run, nor a Q above 15, nor any of them at ss_hot, the corner of the highest
-loss (3.63 dB with typical coils); at ff_hot the lowest Q added 0.33 dB of loss. The isolation falls as the arm
-inductance rises, so the upper ends of lw and k leave the least margin (17.99 and 18.29 dB).
+loss; at ff_hot the lowest Q added 0.35 dB of loss. The isolation falls as the arm inductance rises, so the upper
+ends of lw and k leave the least margin (17.17 and 17.46 dB).
 
 The switched branch puts TX power at fin - 2fm and fin + 2fm (0.817 and 4.083 GHz) and at fin + 4fm
 (5.717 GHz), and the benches report lines up to 8fm (6.53 GHz). `coil2` has no self-resonance, so every figure
@@ -205,16 +205,16 @@ Tolerance runs of `make coil-tolerance` (extracted core, coils as `coil2`, ff_ho
 prints. The change is from the typical values, and the offset cell is the one of the lowest isolation among the
 four cells at 0.98 and 1.02 (`doc/notes/coil-tolerance.rst`).
 
-| case | change | loss_db | iso_db | iso_centre_db | iso_2399_db | iso_2483_db |
-|---|---|---|---|---|---|---|
-| nominal | none | 3.49 | 18.75 | 18.75 | 27.11 | 27.19 |
-| l-plus-5 | lw 3.465 nH, every winding | 3.36 | 17.99 | 17.99 | 25.50 | 25.41 |
-| l-minus-5 | lw 3.135 nH, every winding | 3.67 | 19.53 | 19.53 | 28.99 | 29.32 |
-| k-0.65 | k = 0.65 | 3.61 | 19.23 | 19.23 | 28.20 | 28.41 |
-| k-0.75 | k = 0.75 | 3.39 | 18.29 | 18.29 | 26.16 | 26.13 |
-| arm-q-15 | 5.76 ohm a winding, arm Q = 15 | 3.82 | 19.27 | 19.27 | 27.79 | 27.89 |
-| cell-ar-plus-2 | lw 3.366 nH in `xcoil_ar` alone | 3.47 | 18.58 | 18.58 | 26.64 | 26.74 |
-| copper-70c | 3.96 ohm a winding, Q = 12.8 | 3.57 | 18.88 | 18.88 | 27.28 | 27.37 |
+| case | change | loss_db | iso_db | iso_centre_db | iso_2399_db | iso_2483_db | return_tx_db |
+|---|---|---|---|---|---|---|---|
+| nominal | none | 3.39 | 17.93 | 17.93 | 25.00 | 24.89 | 5.78 |
+| l-plus-5 | lw 3.638 nH, every winding | 3.31 | 17.17 | 17.17 | 23.61 | 23.39 | 6.03 |
+| l-minus-5 | lw 3.292 nH, every winding | 3.52 | 18.72 | 18.72 | 26.59 | 26.64 | 5.51 |
+| k-0.65 | k = 0.65 | 3.47 | 18.41 | 18.41 | 25.92 | 25.90 | 5.62 |
+| k-0.75 | k = 0.75 | 3.32 | 17.46 | 17.46 | 24.17 | 23.99 | 5.93 |
+| arm-q-15 | 6.05 ohm a winding, arm Q = 15 | 3.74 | 18.49 | 18.49 | 25.66 | 25.59 | 5.83 |
+| cell-ar-plus-2 | lw 3.534 nH in `xcoil_ar` alone | 3.37 | 17.76 | 17.76 | 24.61 | 24.52 | 5.80 |
+| copper-70c | 4.16 ohm a winding, Q = 12.8 | 3.47 | 18.07 | 18.07 | 25.16 | 25.07 | 5.79 |
 
 ## Limitations
 
