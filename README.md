@@ -29,28 +29,42 @@ not among them. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_ho
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| TX-to-ANT loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.38 dB | 3.63 dB | ss_hot |
-| TX-to-RX isolation, 2.3990 / 2.450 / 2.4827 GHz | >= 15 dB | 34.0 / 20.2 / 33.4 dB | 18.7 dB (2.450 GHz) | ff_hot |
-| TX-to-RX isolation with mismatch, 10 samples | >= 15 dB | | 19.9 dB | tt sample 6 |
-| ANT-to-RX loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.38 dB | 3.63 dB | ss_hot |
+| TX-to-ANT loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.35 dB | 3.68 dB | ss_hot |
+| TX-to-RX isolation, 2.3990 / 2.450 / 2.4827 GHz | >= 15 dB | 30.5 / 19.2 / 29.8 dB | 17.9 dB (2.450 GHz) | ff_hot |
+| TX-to-RX isolation with mismatch, 10 samples | >= 15 dB | | 18.97 dB | tt sample 5 |
+| ANT-to-RX loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.35 dB | 3.67 dB | ss_hot |
 | wake-up, en to settled loss and isolation and ready | <= 150 ns | 65.3 ns | 69.3 ns | ss_cold |
-| power-down current, equal and split supplies | <= 4 uA | | 1.00 uA | ff_hot |
-| active power from vdd and vdrv | <= 20 mW | 7.71 mW | | |
-| ANT spur from 20 mVpp at fm/64 on vdrv, worst phase | <= -35 dBc | -59.9 dBc | -54.2 dBc | ss_cold |
+| power-down current, equal and split supplies | <= 4 uA | | 1.08 uA | ff_hot |
+| active power from vdd and vdrv | <= 20 mW | 8.00 mW | | |
+| ANT spur from 20 mVpp at fm/64 on vdrv, worst phase | <= -35 dBc | -63.7 dBc | -51.4 dBc | ss_cold |
 | clock receiver start-up to full swing and 45 to 55% duty | <= 60 ns | 11.0 ns | 15.3 ns | ss_hot |
 | phase margin of the receiver's self-bias loop | >= 45 deg | 113.1 deg | 108.8 deg | ff_hot |
 | TX-to-ANT IIP3, two tones (stretch) | >= +12 dBm | not taken | | |
-| TX-to-ANT loss, real-number model against the transistors | <= 0.5 dB | 0.081 dB | 0.091 dB | ss_hot |
+| TX-to-ANT loss, real-number model against the transistors | <= 0.5 dB | 0.056 dB | 0.086 dB | ff_hot |
 | sequencer bench around the model, failures | 0 | 0 | | Verilator |
 | sequencer reset test, unknown outputs | 0 | 0 | | Icarus |
-| sequencer setup slack, slow and fast, 5% derate | >= 0 ns | | 0.108 ns | slow |
-| sequencer hold slack, slow and fast, 5% derate | >= 0 ns | | 0.124 ns | fast |
+| sequencer setup slack, slow and fast, 5% derate | >= 0 ns | | SETUP ns | slow |
+| sequencer hold slack, slow and fast, 5% derate | >= 0 ns | | HOLD ns | fast |
 | routed sequencer, violations | 0 | | 0 | |
-| drawn core: DRC errors, LVS, power-down current (`signoff/rfcore.toml`) | 0, match, <= 4 uA | | 0, match, 0.40 uA | ff_hot |
+| drawn core: DRC errors, LVS, power-down current (`signoff/rfcore.toml`) | 0, match, <= 4 uA | | 0, match, RFCORE_PD uA | ff_hot |
 
-The same benches on the schematic (`signoff sim signoff/dipring.toml ring_tx ring_rx spur pdown --schematic`,
-every corner) give the core's wiring its cost. The schematic leaves hold no wire loads, so this schematic has
-no wiring inside the core at all.
+The same run prints the figures that no row of the specification holds. The TX port is the poorly matched one
+(the datasheet's Port match).
+
+| figure | tt | worst | where |
+|---|---|---|---|
+| TX return loss at 2.45 GHz, worst carrier phase | 5.70 dB | 5.70 dB | tt |
+| TX return loss at the edge tones | 7.07, 7.04 dB | 6.97 dB | ss_hot |
+| ANT return loss at 2.45 GHz, worst carrier phase | 17.04 dB | 14.57 dB | ss_cold |
+| ANT-to-TX isolation at 2.45 GHz, worst carrier phase | 8.80 dB | 8.02 dB | ss_cold |
+| largest common-mode line at ANT and RX, fm to 8fm | -29.1, -27.2 dBm | -26.5, -24.0 dBm | ff_hot |
+| largest differential line at ANT and RX other than the tone | -19.2, -13.9 dBm | -18.7, -13.0 dBm | ff_hot |
+| gate rise and fall, 10 to 90%, largest difference | 1.9% | 7.8% | ff_hot |
+
+On the previous core (windings of 3.3 nH and the earlier drivers), the same benches on the schematic (`signoff
+sim signoff/dipring.toml ring_tx ring_rx spur pdown --schematic`, every corner) gave the core's wiring its cost.
+The schematic leaves hold no wire loads, so this schematic has no wiring inside the core at all. The comparison
+was not repeated on the present core.
 
 | worst over the four corners | extracted | schematic |
 |---|---|---|
@@ -61,27 +75,34 @@ no wiring inside the core at all.
 | power-down current, 15 to 20 ns window | 1.284 uA (ff_hot) | 1.285 uA (ff_hot) |
 | wake-up at tt (`signoff sim ... wakeup --corner tt`) | 65.35 ns | 65.34 ns |
 
-Ten mismatch samples of `ring_tx` at ff_hot, the corner of the lowest centre isolation, gave 18.58 to 19.03 dB
-on the extracted core (`make ring-mismatch-fast`). The benches simulate the capacitance extraction. Magic's
-resistance extraction puts 0.60 to 0.68 ohm of wiring in series with each switch path, over the 0.5 ohm budget,
-and `ring_tx` at ss_hot on that netlist reads 4.11 dB loss, 22.75 dB centre isolation and 38.3 dB at the
-lower edge (`make rf-resistance`).
+Ten mismatch samples of `ring_tx` at ff_hot, the corner of the lowest centre isolation, gave 17.77 to 18.06 dB
+on the extracted core (`make ring-mismatch-fast`). The benches simulate the capacitance extraction. On the
+previous core, Magic's resistance extraction put 0.60 to 0.68 ohm of wiring in series with each switch path,
+over the 0.5 ohm budget, and `ring_tx` at ss_hot on that netlist read 4.11 dB loss, 22.75 dB centre isolation and
+38.3 dB at the lower edge (`make rf-resistance`). The switch paths were not redrawn since, and the run was not
+repeated on the present core.
 
-The fourth carrier phase moved the worst case by at most 0.009 dB of loss and 0.095 dB of isolation (ss_cold),
-with residuals up to 2.2% of |A| + |B| at RX against the 10% limit. The IIP3 stretch figure is not taken: between
--10 and -3 dBm a tone the product at bin 188 rises 2.69 dB a dB and the one at 191 2.91 dB a dB, so the first
-side misses 3 +- 0.3. At -3 dBm a tone the products are -67.8 and -66.5 dBc, 30 dB above the floor of -97 to -98
-dBc that the one-tone run shows, and the intercept read there would be +30.3 dBm.
+The fourth carrier phase moved the worst case by at most 0.010 dB of loss (ss_hot) and 0.12 dB of isolation
+(ss_cold), with residuals up to 2.8% of |A| + |B| at RX against the 10% limit. The IIP3 stretch figure is not
+taken: between -10 and -3 dBm a tone the product at bin 188 rises 2.18 dB a dB and the one at 191 2.44 dB a dB,
+so both miss 3 +- 0.3. At -3 dBm a tone the products are -67.4 and -66.1 dBc, 26 dB or more above the floor of
+-93 to -98 dBc that the one-tone run shows, and the intercept read there would be +30.1 dBm.
 
 The power-down current is averaged over 40 whole periods of the running clock; the comparison with the schematic
 was made with the earlier 15 to 20 ns window, which read high (`doc/notes/pdown-window.rst`).
 
-Runs outside CI, each recorded in `doc/notes/`: the crossed corners (`make crossed`, nothing failed), mismatch at
-ss_cold and ff_hot (`make clock-mismatch-slow` and `-fast`, where the 12 ps I/Q timing budget is missed at
-ss_cold), the wiring resistance of the core's switch paths (`make rf-resistance`), and the power-up of the whole
-macro with en low (`make powerup`, every output low at every corner, `doc/notes/powerup.rst`). The band sweep,
-the spectrum to 10 GHz and the duty-cycle sweep are records of the real-number model (`doc/model.md`).
-`signoff/pending` lists every figure not yet met.
+Runs outside CI, each recorded in `doc/notes/` or the datasheet, on the present core: the trade of port match
+against isolation and its two ends on transistors (`make match-trade`, `make match-ends`, run on windings of
+3.3 nH before the windings were chosen), the coil tolerance at ff_hot (`make coil-tolerance`, every case met
+both rows, worst isolation 17.17 dB at L +5%), the mismatched TX source and the tracking clock (`make
+source-mismatch`, `make tracking-clock`, every case met both rows) and the ten mismatch samples at ff_hot. On
+earlier cuts: the crossed corners (`make crossed` on the first-cut schematic, without `ring_tx`, nothing failed;
+not yet repeated on the extracted core), mismatch of the clock chain at ss_cold and ff_hot (`make
+clock-mismatch-slow` and `-fast`, where the 12 ps I/Q timing budget is missed at ss_cold), the wiring resistance
+of the core's switch paths (`make rf-resistance`), and the power-up of the whole macro with en low (`make
+powerup`, every output low at every corner, `doc/notes/powerup.rst`). The band sweep, the spectrum to 10 GHz and
+the duty-cycle sweep are records of the real-number model (`doc/model.md`). `signoff/pending` lists every figure
+not yet met.
 
 The datasheet is `doc/datasheet.md`, and the real-number model, its parameters and its records are described in
 `doc/model.md`.
@@ -112,10 +133,10 @@ plus and minus one.
 |---|---|---|
 | `swquad` | xschem leaf | four sg13_lv_nmos switches of 240 um at 0.13 um, body at vss (on-resistance in the datasheet) |
 | `latcap` | xschem leaf | two cross arms of 0.8 pF, each two cap_cmim of 16.2 um with their plates swapped, and 58 fF end shunts |
-| `swdrv` | xschem leaf | NAND enable gate and three inverters (taper 2.6, 2.7, 3.5) into about 1 pF of switch gates, vdd-domain pull-down |
+| `swdrv` | xschem leaf | NAND enable gate and three inverters into about 1 pF of switch gates, the last a 132 um PMOS and a 31.5 um NMOS for equal rise and fall, vdd-domain pull-down |
 | `hdr` | xschem leaf | 384 um sg13_lv_pmos header from vdrv, its gate driven from vdrv, 15 pF cap_cmim on the rail |
 | `rfcore` | SPICE, drawn | two `swquad`, four `latcap`, `hdr` and four `swdrv`; its layout is `layout/rfcore.tcl` |
-| `coil2` | SPICE model | two windings of 3.3 nH, k = 0.7, series R for Q = 15 at 2.45 GHz; not drawn |
+| `coil2` | SPICE model | two windings of 3.465 nH, k = 0.7, series R for Q = 15 at 2.45 GHz; not drawn, specified in the datasheet |
 | `ring` | SPICE | the four lattice coils around `rfcore`, with the estimated coil leads |
 | `clkrx` | xschem leaf | 50 ohm rppd termination, 0.49 pF coupling, self-biased inverter with a 20 kohm rppd feedback resistor, two equal cross-coupled chains to `clk` and `clkb`, 96 um header, outputs clamped low while off |
 | `qdiv` | xschem leaf | static master and slave latches with clocked NMOS and PMOS write, reset by `div_run`, aligned output pairs |
@@ -128,8 +149,15 @@ The four lattice cells are identical. The lattice with R = 100 ohm and -90 degre
 cell end a shunt capacitor, so a node with a quad sees one cell end plus the quad, and a node between two
 cells sees two cell ends. With the shunts in place the arms were re-tuned, by transients of the ring with the real
 switches and ideal gate drive, to 3.3 nH windings (5.6 nH an arm) and 0.8 pF cross capacitors for the best
-worst-phase isolation at 2.45 GHz. The centre isolation is the hard point of the design; the band edges sit
-8 dB or more above it (ff_hot: 27.1 dB at the edges, 18.7 dB at the centre).
+worst-phase isolation at 2.45 GHz. That tuning left the TX port matched to only 5.5 dB of return loss, so the
+cells' values were swept again for the trade of return loss against isolation, and the windings were raised to
+3.465 nH (5.89 nH an arm), which costs 0.76 dB of isolation at ff_hot for 0.26 dB at TX and 1.8 dB at ANT
+(`doc/notes/port-match-trade.rst`). The centre isolation is the hard point of the design; the band edges sit
+7 dB or more above it (ff_hot: 24.9 dB at the edges, 17.9 dB at the centre).
+
+The drivers' last stage gives the gates equal rise and fall times, within 10% at every corner, so that a phase
+and its complement swing their gate charge together, and the stage before it sets the overlap of the two
+(`doc/notes/drivers-balanced-edges.rst`).
 
 The leaf schematics are xschem files kept by hand, each size's reason beside its device, and they hold no wire
 loads, so that they are the LVS reference of the layout. The core's wiring comes from its extraction. Outside the

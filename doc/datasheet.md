@@ -67,32 +67,37 @@ the clock.
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
-| TX-to-ANT insertion loss | 2.45 GHz, worst carrier phase | 3.38 | 3.38 | 3.63 | dB | extracted, ring_tx |
-| TX-to-ANT insertion loss | 2.3990 GHz | 3.28 | 3.28 | 3.49 | dB | extracted, ring_tx |
-| TX-to-ANT insertion loss | 2.4827 GHz | 3.36 | 3.38 | 3.64 | dB | extracted, ring_tx |
-| ANT-to-RX insertion loss | 2.45 GHz, worst carrier phase | 3.38 | 3.38 | 3.63 | dB | extracted, ring_rx |
-| TX-to-RX isolation | 2.45 GHz, worst carrier phase | 18.75 | 20.19 | 22.63 | dB | extracted, ring_tx |
-| TX-to-RX isolation | 2.3990 GHz | 27.1 | 34.0 | 53.6 | dB | extracted, ring_tx |
-| TX-to-RX isolation | 2.4827 GHz | 27.2 | 33.4 | 47.8 | dB | extracted, ring_tx |
-| TX-to-RX isolation with mismatch | 2.45 GHz, 10 fixed-seed samples at tt, typ the mean | 19.94 | 20.23 | 20.61 | dB | extracted, ring_tx |
+| TX-to-ANT insertion loss | 2.45 GHz, worst carrier phase | 3.35 | 3.35 | 3.68 | dB | extracted, ring_tx |
+| TX-to-ANT insertion loss | 2.3990 GHz | 3.22 | 3.22 | 3.45 | dB | extracted, ring_tx |
+| TX-to-ANT insertion loss | 2.4827 GHz | 3.30 | 3.35 | 3.63 | dB | extracted, ring_tx |
+| ANT-to-RX insertion loss | 2.45 GHz, worst carrier phase | 3.35 | 3.35 | 3.67 | dB | extracted, ring_rx |
+| TX-to-RX isolation | 2.45 GHz, worst carrier phase | 17.93 | 19.22 | 21.65 | dB | extracted, ring_tx |
+| TX-to-RX isolation | 2.3990 GHz | 25.0 | 30.5 | 47.5 | dB | extracted, ring_tx |
+| TX-to-RX isolation | 2.4827 GHz | 24.9 | 29.8 | 44.5 | dB | extracted, ring_tx |
+| TX-to-RX isolation with mismatch | 2.45 GHz, 10 fixed-seed samples at tt and 10 at ff_hot, typ the mean at tt | 17.77 | 19.22 | 19.44 | dB | extracted, ring_tx and `make ring-mismatch-fast` |
+| ANT-to-TX isolation | 2.45 GHz, worst carrier phase | 8.02 | 8.80 | 9.82 | dB | extracted, ring_rx |
+| TX return loss | 2.45 GHz, worst carrier phase | 5.70 | 5.70 | 5.78 | dB | extracted, ring_tx |
+| TX return loss | 2.3990 and 2.4827 GHz | 6.97 | 7.04 | 7.07 | dB | extracted, ring_tx |
+| ANT return loss | 2.45 GHz, worst carrier phase | 14.57 | 17.04 | 17.84 | dB | extracted, ring_rx |
 | wake-up time | en rising to settled loss and isolation and ready | 64.0 | 65.3 | 69.3 | ns | extracted, wakeup |
 | settling time | en rising to settled loss and isolation | 46.4 | 48.9 | 53.8 | ns | extracted, wakeup |
-| active power | vdd and vdrv, circulating | 5.84 | 7.71 | 10.15 | mW | extracted, ring_tx |
-| power-down current | en low, ff_hot, worst of equal and split supplies | | | 1.00 | uA | extracted, pdown |
-| spur at ANT | 20 mVpp square at fm/64 on vdrv, worst carrier phase | -61.1 | -59.9 | -54.2 | dBc | extracted, spur |
-| lines at fin - 2fm and fin + 2fm at ANT | 0.817 and 4.083 GHz, worst carrier phase | | -19.3, -17.9 | | dBc | model, tt |
-| line at fin + 4fm at ANT | 5.717 GHz | | -19.3 | | dBc | model, tt |
-| lines at fin - 2fm and fin + 2fm at RX | | | -14.0, -13.5 | | dBc | model, tt |
+| active power | vdd and vdrv, circulating | 6.07 | 8.00 | 10.55 | mW | extracted, ring_tx |
+| power-down current | en low, ff_hot, worst of equal and split supplies | | | 1.08 | uA | extracted, pdown |
+| spur at ANT | 20 mVpp square at fm/64 on vdrv, worst carrier phase | -63.7 | -63.7 | -51.4 | dBc | extracted, spur |
 | clock receiver start-up | to full swing and 45 to 55% duty | 8.6 | 11.0 | 15.3 | ns | schematic, clkrx_start |
-| duty cycle of I and Q at the switch gates | | 49.1 | 49.5 | 50.7 | % | extracted, ring_tx |
-| I-to-Q spacing at the switch gates | Tm/4 = 306.1 ps | 306.2 | 306.9 | 308.7 | ps | extracted, ring_tx |
+| duty cycle of I and Q at the switch gates | | 49.2 | 49.5 | 50.6 | % | extracted, ring_tx |
+| I-to-Q spacing at the switch gates | Tm/4 = 306.1 ps | 306.5 | 307.0 | 308.7 | ps | extracted, ring_tx |
+| gate rise and fall time at the switch gates | 10 to 90%, mean of the four gates | 62.9, 67.8 | 75.6, 74.4 | 109.1, 106.5 | ps | extracted, ring_tx |
 | switch on-resistance | one switch, gate at vdrv, 0 V across | 2.58 | 2.59 | 3.47 | ohm | extracted, model bench's block run |
 | TX-to-ANT IIP3 (stretch) | two tones at 189 and 190 fm/64, tt | | not taken | | dBm | extracted, iip3 |
 
-The min and max columns are the least and greatest of the four corners; typ is tt. The power-down current is
-specified at ff_hot alone. The IIP3 stretch figure is not taken because the third-order products between -10 and
--3 dBm a tone rise 2.69 and 2.91 dB a dB, outside the 3 +- 0.3 that an intercept needs; at -3 dBm a tone they
-are -67.8 and -66.5 dBc.
+The min and max columns are the least and greatest of the four corners; typ is tt. The gate edges are given as
+rise and fall at ff_hot, tt and ss_hot, and they differ by 7.8% at most (ff_hot). The mismatch minimum is sample 6
+of the ten at ff_hot (17.77 to 18.06 dB), the corner of the lowest isolation; the ten at tt read 18.97 to 19.44 dB.
+The power-down current is specified at ff_hot alone. The IIP3 stretch figure is not taken because the
+third-order products between -10 and -3 dBm a tone rise 2.18 and 2.44 dB a dB, outside the 3 +- 0.3 that an
+intercept needs; at -3 dBm a tone they are -67.4 and -66.1 dBc. The switch on-resistance is given here alone,
+from the model bench's dc steps through one switch of each quad, and the other documents refer to this row.
 
 Loss and isolation across the band, from the model at tt with the extracted-core points of ring_tx:
 
@@ -114,19 +119,75 @@ either order.
 
 ### Clock input
 
-clk_in takes a sine at 2 fm = 1.6333 GHz from a 50 ohm source at 0 dBm, for a carrier at fin = 3 fm = 2.45 GHz.
-The input is terminated on chip in 50 ohm and AC-coupled into a self-biased inverter, whose bias sets the 50%
-duty cycle that the I/Q timing depends on. The clock receiver runs only while en is high, and its outputs are
-clamped low while it is off. The TX carrier must be fin = 1.5 times the clk_in frequency; its phase against the
-clock is free, and every figure above is the worst over that phase.
+clk_in takes a sine from a 50 ohm source at 0 dBm. The input is terminated on chip in 50 ohm and AC-coupled into
+a self-biased inverter, whose bias sets the 50% duty cycle that the I/Q timing depends on. The clock receiver runs
+only while en is high, and its outputs are clamped low while it is off. The carrier's phase against the clock is
+free, and every figure at 2.45 GHz is the worst over that phase.
+
+The macro works in either of two clock modes. With clk_in fixed at 2 fm = 1.6333 GHz the carrier can sit anywhere
+in 2.40 to 2.48 GHz, and the band-edge rows above are measured that way. With clk_in tracking the carrier at
+fin / 1.5 (1.600 to 1.653 GHz) the carrier always sits at 3 fm, where the folded image makes the centre the
+hardest point, and loss and isolation are the worst over carrier phase at every channel.
+
+| carrier, clk_in | corner | loss (dB) | isolation (dB) | source, run |
+|---|---|---|---|---|
+| 2.40 GHz, 1.600 GHz | tt | 3.33 | 19.57 | extracted, `make tracking-clock` |
+| 2.40 GHz, 1.600 GHz | ff_hot | 3.46 | 18.13 | extracted, `make tracking-clock` |
+| 2.48 GHz, 1.653 GHz | tt | 3.39 | 19.00 | extracted, `make tracking-clock` |
+| 2.48 GHz, 1.653 GHz | ff_hot | 3.36 | 17.79 | extracted, `make tracking-clock` |
+
+### Port match
+
+The TX port is poorly matched. Its input is about 40 - j15 ohm differential at 2.45 GHz (the direct term of its
+reflection, 0.44, with 0.07 more from the folded image), and its return loss is 5.70 to 5.78 dB at the centre,
+worst over carrier phase, and about 7 dB at the band edges. ANT reads 14.6 to 17.8 dB. The cells' capacitors and
+windings trade this match against the centre isolation, and the windings of 3.465 nH were chosen on that trade
+for 0.26 dB more at TX and 1.8 dB more at ANT than 3.3 nH gave, at 0.76 dB of isolation
+(`doc/notes/port-match-trade.rst`). No value of the cells reaches 10 dB at TX. A transmitter
+that is specified into 50 ohm therefore sees a reflection of about 0.5, and delivers 0.6 to 1.4 dB less than its
+available power. The table gives `ring_tx` at tt from a TX source that is not 50 ohm a leg, with 0 dBm
+available from it; loss and isolation are against that available power, and the return loss is against the
+source's own resistance.
+
+| TX source, each leg | loss (dB) | isolation (dB) | return loss (dB) | power delivered at TX (dBm) | source, run |
+|---|---|---|---|---|---|
+| 50 ohm | 3.35 | 19.22 | 5.70 | -1.36 to -0.64 | extracted, ring_tx |
+| 92.86 ohm (reflects +0.3 against 50 ohm) | 4.88 | 20.43 | 3.03 | -2.98 to -1.88 | extracted, `make source-mismatch` |
+| 26.92 ohm (reflects -0.3 against 50 ohm) | 2.87 | 18.76 | 10.16 | -0.44 to -0.10 | extracted, `make source-mismatch` |
+
+A source of lower resistance than 50 ohm matches the port better, and the loss falls by 0.5 dB. The isolation
+holds either way.
 
 ### Products of the switched branch
 
-The switched branch sends part of the TX power to fin +- 2fm and fin +- 4fm. At ANT the lines at 0.817, 4.083
-and 5.717 GHz sit 18 to 19 dB under the TX tone, and the line at 7.35 GHz (fin + 6fm) 30 dB under it. The antenna
-path therefore needs a band filter for 2.40 to 2.48 GHz between ANT and the antenna, with at least the rejection
-that the reader's emission mask asks at 0.82, 4.08 and 5.72 GHz less 18 dB. At RX the same lines are 13.5 to
-21 dB under the TX tone, where the receiver's own band filter takes them.
+The switched branch sends part of the TX power to fin +- 2fm and fin +- 4fm, and the gate edges add common-mode
+lines at even multiples of fm. The table gives every line from fm to 8fm at ANT and RX for a 0 dBm TX tone at
+2.45 GHz, each the worst over carrier phase, as the differential voltage's power into 100 ohm and the
+common-mode voltage's power into the 25 ohm that the terminations present (extracted, ring_tx). Each entry is
+the figure at tt, with the highest over the four corners and its corner in brackets.
+
+| line | frequency (GHz) | ANT differential (dBm) | ANT common mode (dBm) | RX differential (dBm) | RX common mode (dBm) |
+|---|---|---|---|---|---|
+| fin - 2fm | 0.817 | -20.0 (-19.7, ss_cold) | -69.9 (-68.8, ss_hot) | -14.5 (-13.9, ss_cold) | -70.0 (-67.7, ss_cold) |
+| 2 fm | 1.633 | -61.3 (-60.3, ss_hot) | -64.0 (-55.5, ss_cold) | -65.8 (-64.0, ss_cold) | -46.0 (-43.0, ss_cold) |
+| fin | 2.450 | tone | -54.9 (-54.8, ss_cold) | isolation | -53.9 (-53.6, ss_cold) |
+| 4 fm | 3.267 | -63.1 (-61.0, ss_cold) | -29.1 (-26.5, ff_hot) | -61.8 (-61.6, ff_hot) | -28.5 (-25.9, ff_hot) |
+| fin + 2fm | 4.083 | -19.7 (-19.0, ff_hot) | -64.1 (-63.8, ff_hot) | -13.9 (-13.0, ff_hot) | -59.2 (-57.8, ss_cold) |
+| 6 fm | 4.900 | -64.3 (-63.9, ss_hot) | -51.4 (-48.6, ff_hot) | -64.4 (-64.3, ss_cold) | -27.2 (-24.0, ff_hot) |
+| fin + 4fm | 5.717 | -19.2 (-18.7, ff_hot) | -72.0 (-70.8, ff_hot) | -20.2 (-20.2, tt) | -58.1 (-57.6, ff_hot) |
+| 8 fm | 6.533 | -69.6 (-68.2, ff_hot) | -34.7 (-33.2, ff_hot) | -69.8 (-69.8, tt) | -29.8 (-26.5, ff_hot) |
+
+At ANT the differential lines at 0.817, 4.083 and 5.717 GHz sit 19 to 20 dB under the TX tone. The antenna path
+therefore needs a band filter for 2.40 to 2.48 GHz between ANT and the antenna, with at least the rejection that
+the reader's emission mask asks at 0.82, 4.08 and 5.72 GHz less 19 dB. At RX the same lines are 13 to 20 dB under
+the TX tone, where the receiver's own band filter takes them. The common-mode lines at 4fm, 6fm and 8fm reach
+-24 to -27 dBm at ff_hot. A balun or a differential LNA rejects them by its common-mode rejection, and a port
+that leaves common mode open instead of terminating it in 25 ohm sees a higher common-mode voltage than these
+benches. The gate edges are equal within 10% at every corner, and what remains of these lines follows the
+overlap of each phase with its complement.
+
+The model gives the lines up to 10 GHz (its own record, `doc/model.md`). It has no gate feedthrough, so it shows
+none of the common-mode lines, and the table above replaces it where the two differ.
 
 ![lines at ANT and RX](datasheet_spectrum.png)
 

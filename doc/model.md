@@ -50,34 +50,36 @@ repeated, unknown or unreadable entry.
 
 ## Agreement with the transistors
 
-The bench `model` (`benches/circulator_model.py`) makes the block runs, runs the model at the carrier phases
-0, 120, 240 and 180 degrees, runs the transistor centre of `ring_tx` at the same four phases, and measures both
-with the same code as `ring_tx`. It prints il_error_db, the difference of the worst-phase TX-to-ANT loss, which
-the specification holds to 0.5 dB at every corner. Figures from `signoff sim signoff/dipring.toml model
---samples 0` on the extracted core:
+The bench `model` (`benches/circulator_model.py`) makes the block runs, runs the model at the carrier phases 0,
+120, 240 and 180 degrees, runs the transistor centre of `ring_tx` at the same four phases, and measures both with
+the same code as `ring_tx`. It prints il_error_db, the difference of the worst-phase TX-to-ANT loss, which the
+specification holds to 0.5 dB at every corner. Figures from the whole `signoff run signoff/dipring.toml` on the
+extracted core:
 
 | corner | model loss (dB) | transistor loss (dB) | il_error_db | model isolation (dB) | transistor isolation (dB) |
 |---|---|---|---|---|---|
-| tt | 3.31 | 3.38 | 0.066 | 21.35 | 20.19 |
-| ss_cold | 3.49 | 3.54 | 0.051 | 19.42 | 21.38 |
-| ss_hot | 3.57 | 3.63 | 0.056 | 19.97 | 22.63 |
-| ff_hot | 3.42 | 3.49 | 0.072 | 19.35 | 18.75 |
+| tt | 3.29 | 3.35 | 0.056 | 20.27 | 19.22 |
+| ss_cold | 3.56 | 3.60 | 0.038 | 20.30 | 21.45 |
+| ss_hot | 3.63 | 3.68 | 0.048 | 20.66 | 21.65 |
+| ff_hot | 3.30 | 3.39 | 0.086 | 18.50 | 17.93 |
 
-The centre isolation agrees less well, to 2.7 dB (ss_hot), and the model reads it low at both slow corners; no
-row holds the model to it. The difference lies in the direct term A at RX. The model's A differs from the
+The centre isolation agrees less well, to 1.15 dB (ss_cold), and the model reads it low at both slow corners; no
+row holds the model to it. With the earlier drivers, whose gates fell in 60% of their rise time, the slow corners
+were 2.1 and 2.7 dB apart. The difference lies in the direct term A at RX. The model's A differs from the
 transistors' by nearly the same phasor at every corner, 45 to 49 dB under the TX source voltage, while the folded
 image B agrees to 0.8 dB. Most of it comes from g_table, which is taken with the gate held high and the channel
 swept, so at an overdrive x it carries the body effect of a channel at vdrv - x. During an edge the channel sits
 near 0 V, where a switch at ss_cold conducts 15.5 mS at 0.55 V of overdrive against 5.0 mS in the table, so the
-model's switches close late and open early. Given a table against gate and channel voltage, swept on one kit
-switch of 240 um at each corner, the model with the parameters of these runs reads 20.51 dB at ss_cold and
-21.74 dB at ss_hot, 0.9 dB under the transistors, and its loss agrees to 0.02 dB at every corner. The gates are
-not the cause, because the model driven by the gate waveforms of the transistor run itself moves by less than
-0.1 dB. Such a table needs a block run that sweeps the gate level as well, which `benches/model_core.sp` does not
-make, so it is not yet part of the model.
+model's switches close late and open early. On windings of 3.3 nH and the earlier drivers, given a table against
+gate and channel voltage, swept on one kit switch of 240 um at each corner, the model with the parameters of these
+runs reads 20.51 dB at ss_cold and 21.74 dB at ss_hot, 0.9 dB under the transistors, and its loss agrees to 0.02 dB
+at every corner. The gates are not the cause, because the model driven by the gate waveforms of the transistor run
+itself moves by less than 0.1 dB. Such a table needs a block run that sweeps the gate level as well, which
+`benches/model_core.sp` does not make, so it is not yet part of the model.
 
-With the planted fault that winds coil2's second winding the wrong way, the model's loss at tt moves from 3.31 to
-13.61 dB and the transistors' from 3.38 to 13.73 dB, so the model follows the coil through its block run.
+With the planted fault that winds coil2's second winding the wrong way, the model's loss at tt moved from 3.31 to
+13.61 dB and the transistors' from 3.38 to 13.73 dB (windings of 3.3 nH, earlier drivers), so the model follows
+the coil through its block run.
 
 ## Records
 
@@ -92,24 +94,25 @@ worst over carrier phase.
 
 | tone (GHz) | loss (dB) | isolation (dB) |
 |---|---|---|
-| 2.3862 | 3.21 | 49.96 |
-| 2.3990 | 3.22 | 49.85 |
-| 2.4117 | 3.23 | 49.64 |
-| 2.4245 | 3.25 | 49.33 |
-| 2.4372 | 3.26 | 48.92 |
-| 2.4500 | 3.31 | 21.35 |
-| 2.4628 | 3.29 | 47.85 |
-| 2.4755 | 3.31 | 47.21 |
-| 2.4827 | 3.32 | 46.83 |
-| 2.4883 | 3.33 | 46.52 |
-| 2.5010 | 3.35 | 45.80 |
-| 2.5138 | 3.37 | 45.05 |
+| 2.3862 | 3.14 | 37.89 |
+| 2.3990 | 3.16 | 37.75 |
+| 2.4117 | 3.18 | 37.60 |
+| 2.4245 | 3.20 | 37.43 |
+| 2.4372 | 3.22 | 37.23 |
+| 2.4500 | 3.29 | 20.27 |
+| 2.4628 | 3.26 | 36.79 |
+| 2.4755 | 3.28 | 36.54 |
+| 2.4827 | 3.30 | 36.39 |
+| 2.4883 | 3.31 | 36.27 |
+| 2.5010 | 3.33 | 35.99 |
+| 2.5138 | 3.36 | 35.69 |
 
-The model puts the band-edge isolation between 45 and 50 dB, where `ring_tx` on transistors reads 34.0 and
-33.4 dB at tt, so the model's edge isolation is not to be used as a figure of the circuit. Most of the
-difference comes from the switch table, as at the centre (Agreement with the transistors). With the table
-against gate and channel voltage, the model at tt reads 36.6 dB at 2.3990 GHz and 35.8 dB at 2.4827 GHz. At the
-centre, where the folded image dominates, the two agree to 1.2 dB at tt.
+The model puts the band-edge isolation between 35.7 and 37.9 dB, where `ring_tx` on transistors reads 30.5 and
+29.8 dB at tt, so the model's edge isolation is not to be used as a figure of the circuit. Most of the
+difference comes from the switch table, as at the centre (Agreement with the transistors); on windings of 3.3 nH,
+where the model read about 50 dB at the edges against 34.0 and 33.4 dB on transistors, the table against gate
+and channel voltage brought it to 36.6 and 35.8 dB. At the centre, where the folded image dominates, the two
+agree to about 1 dB at tt.
 
 `make model-spectrum`: the lines at ANT and RX up to 10 GHz for a 0 dBm tone at 2.45 GHz, each the worst over
 carrier phase, against the available TX power. The products of the switched branch sit at fin +- 2fm and
@@ -117,31 +120,35 @@ fin +- 4fm; fin - 4fm is -fm and lands on the same line as fin - 2fm.
 
 | line | frequency (GHz) | ANT (dBc) | RX (dBc) |
 |---|---|---|---|
-| fin - 2fm and fin - 4fm | 0.817 | -19.4 | -14.1 |
-| 2 fm | 1.633 | -61.5 | -56.4 |
-| fin | 2.450 | -3.2 | -21.3 |
-| 4 fm | 3.267 | -59.3 | -54.1 |
-| fin + 2fm | 4.083 | -17.9 | -13.6 |
-| 6 fm | 4.900 | -55.9 | -52.6 |
-| fin + 4fm | 5.717 | -19.4 | -20.7 |
-| 8 fm | 6.533 | -62.3 | -56.9 |
-| fin + 6fm | 7.350 | -30.2 | -29.1 |
-| 10 fm | 8.167 | -56.3 | -53.3 |
-| fin + 8fm | 8.983 | -29.2 | -27.3 |
-| 12 fm | 9.800 | -57.8 | -55.3 |
+| fin - 2fm and fin - 4fm | 0.817 | -19.4 | -14.0 |
+| 2 fm | 1.633 | -60.3 | -53.1 |
+| fin | 2.450 | -3.2 | -20.3 |
+| 4 fm | 3.267 | -57.2 | -52.2 |
+| fin + 2fm | 4.083 | -18.5 | -13.9 |
+| 6 fm | 4.900 | -55.3 | -50.7 |
+| fin + 4fm | 5.717 | -19.7 | -20.4 |
+| 8 fm | 6.533 | -58.8 | -53.6 |
+| fin + 6fm | 7.350 | -30.2 | -28.9 |
+| 10 fm | 8.167 | -54.2 | -51.1 |
+| fin + 8fm | 8.983 | -29.2 | -27.0 |
+| 12 fm | 9.800 | -55.3 | -52.8 |
 
 `make model-duty`: loss and isolation at 2.45 GHz, worst over carrier phase, with the duty cycle of I and Q set
 from 45 to 55% and each complement sharing its phase's edges, as the divider's outputs do.
 
 | duty of I and Q (%) | loss (dB) | isolation (dB) |
 |---|---|---|
-| 45 | 3.43 | 23.31 |
-| 47 | 3.36 | 22.12 |
-| 49 | 3.33 | 21.18 |
-| 50 | 3.33 | 21.06 |
-| 51 | 3.33 | 21.19 |
-| 53 | 3.36 | 22.10 |
-| 55 | 3.43 | 23.31 |
+| 45 | 3.43 | 22.70 |
+| 46 | 3.39 | 21.79 |
+| 47 | 3.35 | 21.04 |
+| 48 | 3.33 | 20.48 |
+| 49 | 3.31 | 20.15 |
+| 50 | 3.31 | 20.04 |
+| 51 | 3.31 | 20.16 |
+| 52 | 3.33 | 20.49 |
+| 53 | 3.35 | 21.02 |
+| 54 | 3.39 | 21.77 |
+| 55 | 3.44 | 22.69 |
 
 A duty error costs loss and, in this model, raises the centre isolation slightly. The clock chain holds the
 duty to 49.3 to 51.1% over the corners (the model bench's `duty_i_pct` and `duty_q_pct`).
