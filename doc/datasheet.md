@@ -114,8 +114,9 @@ of the carrier onto the carrier itself, so loss and isolation depend on the carr
 
 en must be low while vdd ramps. The sequencer has no power-on reset of its own, and a low en clears its every
 flop and holds rx_on, div_run, drv_en and ready low. The switch gates are then pulled to vss and the driver
-header is open, so the macro draws its power-down current, at most 1.0 uA at ff_hot (1.4 uA in the first 40 ns after a 100 ns ramp, `doc/notes/powerup.rst`). vdd and vdrv may ramp in
-either order.
+header is open, so the macro draws its power-down current, at most 1.08 uA at ff_hot. On the previous core the
+power-up run read 1.4 uA in the first 40 ns after a 100 ns ramp (`doc/notes/powerup.rst`). vdd and vdrv may ramp
+in either order.
 
 ### Clock input
 
@@ -218,8 +219,9 @@ as 1 ns clear drv_en and ready together.
 The drawn core `rfcore`, 367.5 by 202.6 um, holds the two switch quads in common centroid, the four drivers
 as mirror images with the header, and the capacitors of all four lattice cells. The coils are placed outside it,
 and every ring node is a pin on TopMetal2 at the core's edge. Wiring adds 0.60 to 0.68 ohm in series with each
-switch path (Magic's resistance extraction, `make rf-resistance`), over the 0.5 ohm budget; with that wiring
-`ring_tx` at ss_hot reads 4.11 dB loss and 22.75 dB centre isolation, inside the limits.
+switch path (Magic's resistance extraction, `make rf-resistance`), over the 0.5 ohm budget. On the previous core,
+with the same switch paths, `ring_tx` at ss_hot on that extraction read 4.11 dB loss and 22.75 dB centre
+isolation, inside the limits; every figure above simulates the capacitance extraction.
 
 ### Coils
 
