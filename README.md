@@ -43,10 +43,10 @@ not among them. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_ho
 | TX-to-ANT loss, real-number model against the transistors | <= 0.5 dB | 0.056 dB | 0.086 dB | ff_hot |
 | sequencer bench around the model, failures | 0 | 0 | | Verilator |
 | sequencer reset test, unknown outputs | 0 | 0 | | Icarus |
-| sequencer setup slack, slow and fast, 5% derate | >= 0 ns | | SETUP ns | slow |
-| sequencer hold slack, slow and fast, 5% derate | >= 0 ns | | HOLD ns | fast |
+| sequencer setup slack, slow and fast, 5% derate | >= 0 ns | | 0.108 ns | slow |
+| sequencer hold slack, slow and fast, 5% derate | >= 0 ns | | 0.124 ns | fast |
 | routed sequencer, violations | 0 | | 0 | |
-| drawn core: DRC errors, LVS, power-down current (`signoff/rfcore.toml`) | 0, match, <= 4 uA | | 0, match, RFCORE_PD uA | ff_hot |
+| drawn core: DRC errors, LVS, power-down current (`signoff/rfcore.toml`) | 0, match, <= 4 uA | | 0, match, 0.49 uA | ff_hot |
 
 The same run prints the figures that no row of the specification holds. The TX port is the poorly matched one
 (the datasheet's Port match).
@@ -240,8 +240,8 @@ rejected step (a few ps). The `wakeup` bench prints the count of these events fo
 
 Four planted faults check that the configurations catch a designer's slip. `iq_swapped` swaps I and Q where the
 ring connects the phases to the core and must fail `receive_loss`. `coil_winding_reversed` winds the second
-winding of `coil2` the wrong way, so each arm sees lw(1 - k); it moves the model's loss at tt from 3.30 to
-13.60 dB, the model still agreeing with the transistors, and must fail `receive_loss`. `ready_early` decodes
+winding of `coil2` the wrong way, so each arm sees lw(1 - k); on windings of 3.3 nH it moved the model's loss at
+tt from 3.31 to 13.61 dB, the model still agreeing with the transistors, and it must fail `receive_loss`. `ready_early` decodes
 ready one count early in `rtl/seq.sv` and must fail `sequencer_bench`. `latcap_cross_small` draws one lattice
 cross capacitor 15.2 um square and must fail LVS. Each is a patch in `tests/faults/` that signoff applies to a
 copy.
