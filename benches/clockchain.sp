@@ -105,11 +105,11 @@ foreach gate gi gib gq gqb
   end
   let rise_sum = rise_sum + rise_gate
   let fall_sum = fall_sum + fall_gate
-  let gap = 200*abs(rise_gate - fall_gate)/(rise_gate + fall_gate)
-  if gap > imbalance
-    let imbalance = gap
-  end
   if missed = 0
+    let gap = 200*abs(rise_gate - fall_gate)/(rise_gate + fall_gate)
+    if gap > imbalance
+      let imbalance = gap
+    end
     let rise_ps = rise_gate/ncyc*1e12
     let fall_ps = fall_gate/ncyc*1e12
     echo "rise_{$gate}_ps = $&rise_ps"

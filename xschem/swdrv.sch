@@ -79,8 +79,7 @@ C {lab_pin.sym} 280 680 0 0 {name=l38 lab=n2}
 C {lab_pin.sym} 320 710 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 320 680 0 1 {name=l40 lab=vss}
 T {w=31.5u l=0.18u  fall as slow as the rise} 260 740 0 0 0.2 0.2 {}
-T {so a phase and its complement cancel} 260 762 0 0 0.2 0.2 {}
-T {their gate charge} 260 784 0 0 0.2 0.2 {}
+T {for equal 10 to 90% edges at the gates} 260 762 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 680 0 0 {name=M11 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 650 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 580 680 0 0 {name=l42 lab=en}

@@ -156,4 +156,15 @@ With M8 at 30 um in the extracted netlist, which moves the overlap at tt from -1
 at tt and -35.3 dBm at ff_hot in ``ring_tx``, but the centre isolation fell to 19.38 dB at tt and 18.24 dB at
 ff_hot and the loss rose by 0.10 to 0.13 dB, so the overlaps were kept at their previous values.
 
+Mismatch and layout
+-------------------
+
+At ss_cold, 200 fixed-seed mismatch samples of ``clockchain`` on the extracted core (``signoff sim
+signoff/dipring.toml clockchain --corner ss_cold --samples 200``) gave a crossing spread of 0.73 to 10.66 ps, with
+a mean of 5.61 ps and a sigma of 2.36 ps. Mean plus three sigma is 12.68 ps and no sample is over 12 ps, against
+12.55 ps and three samples on the first-cut schematic (``mismatch-corners.rst``), so the I/Q timing budget is still
+missed at ss_cold by about the same amount. The gate edge imbalance of those samples lies between 3.1 and 6.9%.
+
+``signoff run signoff/rfcore.toml`` passes with these drivers (no DRC violation, LVS match, 782 fingers joined into
+63 transistors), and the core's power-down current at ff_hot rose from 0.40 to 0.49 uA with the wider devices.
 ``make rf-resistance`` was not repeated, because the switch paths and their wiring did not change.
