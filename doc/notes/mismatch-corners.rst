@@ -47,5 +47,5 @@ edges 26.9 to 29.1 dB, the loss 3.48 to 3.51 dB and the I-to-Q spacing 303.1 to 
 with the four-phase bench the centre isolation read 18.58 to 19.03 dB.
 
 On the final core (windings of 3.465 nH and the drivers with equal gate edges) ``make ring-mismatch-fast`` read
-17.77 to 18.06 dB of centre isolation, the edges 24.2 dB and more, and the loss 3.35 to 3.42 dB. The lowest
+17.77 to 18.06 dB of centre isolation, the edges 24.1 dB and more, and the loss 3.35 to 3.42 dB. The lowest
 sample, 6, is the datasheet's minimum with mismatch.
