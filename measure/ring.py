@@ -180,7 +180,8 @@ def edge_run(folder, key, source_ohms=LEG_OHMS):
     check_settled(name, *(through(phasor(part.time, part.stack(COLUMNS), tone), source_ohms=source_ohms)
                           for part in (earlier, run)), "the window and the window half its length earlier")
     phasors = phasor(run.time, run.stack(COLUMNS), tone)
-    return run, {**through(phasors, source_ohms=source_ohms), "delivered": dbm(source_power(phasors, "tx", source_ohms))}
+    delivered_power = dbm(source_power(phasors, "tx", source_ohms))
+    return run, {**through(phasors, source_ohms=source_ohms), "delivered": delivered_power}
 
 
 def ring(folder, drive, source_ohms=LEG_OHMS, centre_only=False):

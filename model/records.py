@@ -190,7 +190,8 @@ def main():
     if not Path(options.params).is_file():
         sys.exit(f"records: no parameter file {options.params}")
     with tempfile.TemporaryDirectory() as folder:
-        rows = {"band": band, "spectrum": spectrum, "duty": duty, "match": match}[options.record](options.params, folder)
+        record = {"band": band, "spectrum": spectrum, "duty": duty, "match": match}[options.record]
+        rows = record(options.params, folder)
     if options.csv:
         Path(options.csv).parent.mkdir(parents=True, exist_ok=True)
         Path(options.csv).write_text("\n".join(",".join(str(value) for value in row) for row in rows) + "\n")
