@@ -268,7 +268,8 @@ Review of the signed-off single-path macro
    * - F5
      - The model's parameter files read Ib's fall edge as 765 ps at ss_cold and 539 ps at ss_hot.
      - Edges cut by the record's ends are dropped. The capacitance across a closed switch was also corrected.
-       The model's isolation stays 2.0 to 2.7 dB off the transistors' at the slow corners, from the switch
+       The model's isolation stayed 2.1 and 2.7 dB off the transistors' at the slow corners with the earlier
+       drivers, and is 1.15 dB (ss_cold) and 0.99 dB (ss_hot) off with the present ones, from the switch
        conductance table's body effect near threshold (the real-number model's description).
      - ``tests/test_model_parameters.py`` with an edge on the cut; the ``model`` bench at every corner.
    * - F6
