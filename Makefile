@@ -78,10 +78,11 @@ clock-mismatch-fast: build
 ring-mismatch-fast: build
 	signoff sim $(SIGNOFF_CONFIG) ring_tx --corner ff_hot --samples 10 $(JOBS) --out build/signoff/ring-mismatch-fast
 
-# every block's shortest bench at the crossed corners, and the clock chain with its supplies split
+# every block's shortest bench and the circulator both ways at the crossed corners, and the clock chain with its
+# supplies split
 CROSSED := ss_high_cold,ff_low_hot,ss_hot_fast_passives,ff_cold_slow_passives,ff_hot_slow_passives,sf_hot,fs_cold
 crossed: build
-	signoff sim corners/crossed.toml clkrx_start clkrx_loop clockchain pdown ring_rx --corner $(CROSSED) \
+	signoff sim corners/crossed.toml clkrx_start clkrx_loop clockchain pdown ring_tx ring_rx --corner $(CROSSED) \
 		--samples 0 $(JOBS) --out build/signoff/crossed
 	signoff sim corners/crossed.toml clockchain --corner ss_cold,ss_hot,ff_low_hot,ss_hot_fast_passives \
 		--at vdrv=1.32 --samples 0 $(JOBS) --out build/signoff/crossed-split-high

@@ -7,8 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.ring import centre_runs  # noqa: E402
-from measure.runs import MeasureError  # noqa: E402
+from measure.ring import COLUMNS, centre_runs  # noqa: E402
+from measure.runs import MeasureError, split  # noqa: E402
 from model import parameters  # noqa: E402
 from model.records import MODEL, simulate  # noqa: E402
 
@@ -44,6 +44,7 @@ def main():
         raise SystemExit(f"model: {error}")
 
     try:
+        split(folder, "tx", COLUMNS)
         _, model = centre_runs(folder, "model", "ant", "rx")
         _, circuit = centre_runs(folder, "tx", "ant", "rx")
     except MeasureError as error:

@@ -7,6 +7,8 @@ dipring spur: ANT spurs from a 20 mVpp square wave at fm/64 on vdrv, TX centre t
 .include $ROOT/benches/inc/held.inc
 .include $ROOT/benches/inc/drive_tx.inc
 .param atx=0.4472 aripple=20m
+vtx_p emf_p 0 sin(0 {atx*sqrt(rsource/50)} {ftx} 0 0 {theta})
+vtx_n emf_n 0 sin(0 {-atx*sqrt(rsource/50)} {ftx} 0 0 {theta})
 
 .control
 set wr_singlescale

@@ -6,6 +6,8 @@ dipring wakeup: en to settled loss and isolation through the sequencer, TX centr
 .include $ROOT/benches/inc/circulator.inc
 .include $ROOT/benches/inc/drive_tx.inc
 .param atx=0.4472
+vtx_p emf_p 0 sin(0 {atx*sqrt(rsource/50)} {ftx} 0 0 {theta})
+vtx_n emf_n 0 sin(0 {-atx*sqrt(rsource/50)} {ftx} 0 0 {theta})
 
 xdut tx_p tx_n ant_p ant_n rx_p rx_n clk_in en ready vdd vdrv 0 dipring
 
@@ -18,7 +20,7 @@ cready ready 0 10f
 set wr_singlescale
 set wr_vecnames
 save emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n en ready
-tran $&tstepc 120n 0 5p
+tran $&tstepc 90n 0 5p
 linearize
 wrdata wave.dat emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n en ready
 .endc

@@ -25,6 +25,8 @@ def main(arguments=None):
     ring_parser.add_argument("--source-ohms", type=float, default=50.0,
                              help="each leg's source resistance, for the loss and isolation reference (default 50)")
     ring_parser.add_argument("--centre-only", action="store_true", help="TX drive at the carrier alone, no band edges")
+    ring_parser.add_argument("--steps", action="store_true",
+                             help="cut the one stepped run, tx_steps.dat or rx_steps.dat, into its phases and edges first")
     commands.add_parser("spur", parents=[folder])
     commands.add_parser("iip3", parents=[folder])
     commands.add_parser("wakeup", parents=[folder]).add_argument("--en-ns", type=float, required=True)
@@ -36,7 +38,7 @@ def main(arguments=None):
         if options.command == "ring":
             if options.source_ohms <= 0:
                 raise MeasureError("the source resistance must be positive")
-            figures = ring(options.dir, options.drive, options.source_ohms, options.centre_only)
+            figures = ring(options.dir, options.drive, options.source_ohms, options.centre_only, options.steps)
         elif options.command == "spur":
             figures = spur(options.dir)
         elif options.command == "iip3":

@@ -2,7 +2,7 @@ import numpy as np
 
 from measure.plan import CENTRE_WINDOW, EDGES, FIN, FM
 from measure.runs import (LEG_OHMS, MeasureError, available, check_settled, check_step, check_steps, check_window, dbm,
-                          decibels, delivered, halves, phasor, read)
+                          decibels, delivered, halves, phasor, read, split)
 
 PHASES = ("c000", "c120", "c240")
 CHECK_PHASE = ("c180", 180)
@@ -184,7 +184,9 @@ def edge_run(folder, key, source_ohms=LEG_OHMS):
     return run, {**through(phasors, source_ohms=source_ohms), "delivered": delivered_power}
 
 
-def ring(folder, drive, source_ohms=LEG_OHMS, centre_only=False):
+def ring(folder, drive, source_ohms=LEG_OHMS, centre_only=False, steps=False):
+    if steps:
+        split(folder, "rx" if drive == "ant" else "tx", COLUMNS)
     if drive == "ant":
         runs, receive = centre_runs(folder, "rx", "rx", "tx", "ant", source_ohms)
         figures = {

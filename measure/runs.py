@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from measure.plan import FM, TM
+from measure.plan import CENTRE_PHASES, FM, TM, segments
 
 LEG_OHMS = 50.0
 SETTLED_DB = 0.05
@@ -77,6 +77,37 @@ def read(folder, name, columns):
     if per_period < 7.5 or abs(per_period / round(per_period) - 1) > 1e-5:
         raise MeasureError(f"{name}: the time step {run.step:.6e} s is not Tm divided by an integer of 8 or more")
     return run
+
+
+def write(path, run, columns):
+    rows = run.stack(columns)
+    np.savetxt(path, np.column_stack([run.time, rows]), fmt="% .10e", header=" ".join(("time",) + tuple(columns)),
+               comments="")
+
+
+def split(folder, prefix, columns):
+    # the stepped run ends with the last centre phase or with the last edge tone; any other length means that
+    # the deck and the plan disagree
+    name = f"{prefix}_steps.dat"
+    run = read(folder, name, columns)
+    if abs(run.time[0]) > 0.01 * run.step:
+        raise MeasureError(f"{name}: the data must start at t = 0")
+    ends = segments()
+    last = round(run.time[-1] / run.step)
+    kept = [segment for segment, end in ends.items() if round(end / run.step) <= last]
+    if kept not in (list(CENTRE_PHASES), list(ends)) or round(ends[kept[-1]] / run.step) != last:
+        raise MeasureError(f"{name}: ends at {run.time[-1] * 1e9:.3f} ns, not where the last centre phase or the "
+                           f"last edge tone ends ({ends[CENTRE_PHASES[-1]] * 1e9:.3f} or "
+                           f"{max(ends.values()) * 1e9:.3f} ns)")
+
+    start = 0
+    for segment in kept:
+        stop = round(ends[segment] / run.step) + 1
+        piece = Run(f"{prefix}_{segment}.dat", run.time[start:stop],
+                    {column: values[start:stop] for column, values in run.signals.items()})
+        write(os.path.join(folder, piece.name), piece, columns)
+        start = stop
+    return kept
 
 
 def phasor(time, values, frequency):
