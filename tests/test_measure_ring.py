@@ -100,12 +100,19 @@ def test_command_line(tmp_path):
     assert result.stdout.splitlines()[0].startswith("loss_db = ")
 
 
-def test_ngspice_output(tmp_path, capsys):
-    case = (Path(__file__).parent / "cases" / "resistive_ring.sp").read_text()
+@pytest.mark.parametrize("stepped", [False, True])
+def test_ngspice_output(tmp_path, capsys, stepped):
+    cases = Path(__file__).parent / "cases"
+    if stepped:
+        case = (cases / "resistive_ring_steps.sp").read_text()
+        case = case.replace("STEPS_INC", str(cases.parent.parent / "benches" / "inc" / "steps.inc"))
+    else:
+        case = (cases / "resistive_ring.sp").read_text()
+        case = case.replace("foreach phase 000 120 240\n", "foreach phase 000 120 240 180\n")
     deck = tmp_path / "resistive_ring.sp"
-    deck.write_text(case.replace("foreach phase 000 120 240\n", "foreach phase 000 120 240 180\n"))
+    deck.write_text(case)
     subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True)
-    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "ant")
+    code, figures, errors = measure(capsys, tmp_path, "ring", "--drive", "ant", *(["--steps"] if stepped else []))
     assert code == 0, errors
 
     capacitor = 1 / (2j * np.pi * 2.45e9 * 0.5e-12)

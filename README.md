@@ -198,14 +198,23 @@ wiring resistance and capacitance of the ring nodes.
 
 Switches make an .ac sweep meaningless, so every S-parameter comes from coherent-tone transients and a DFT
 in `measure/` (Python with numpy). Loss and isolation are the power delivered to the 50 ohm legs over the
-available power of a 0 dBm source, one tone a run. At 2.45 GHz = 3 fm the conjugate image of the carrier
+available power of a 0 dBm source, one tone at a time. At 2.45 GHz = 3 fm the conjugate image of the carrier
 folds onto the carrier, so each output is C + A e^{j theta} + B e^{-j theta} in the carrier phase theta. Three
-runs at 0, 120 and 240 degrees give C (clock feedthrough), A and B exactly, and loss and isolation are the
-worst over every carrier phase. A fourth run at 180 degrees is predicted from the other three. Its residual
+windows at 0, 120 and 240 degrees give C (clock feedthrough), A and B exactly, and loss and isolation are the
+worst over every carrier phase. A fourth window at 180 degrees is predicted from the other three. Its residual
 bounds what the model in theta misses, so half of it is charged to each leg at the worst phase (against the
 loss and against the isolation) and printed, and a residual above 10% of |A| + |B| at a port fails the run.
 The measurement also fails on a missing, garbled, zeroed or unsettled run, on a phase step other than 120 or
 180 +- 1 degrees and on a second tone.
+
+`ring_tx` and `ring_rx` drive one transient through every window (`benches/inc/steps.inc`). The clock chain
+starts once, the carrier steps from phase to phase and then to each edge tone, and `measure ring --steps` cuts
+the run at the segment ends of `measure/plan.py` into the same runs that separate transients gave, failing on a
+run of any other length. The first segment holds the clock chain's start-up (13 Tm before its window). Every
+later one holds two modulation periods of settling after its step, and an edge segment also holds the half
+window earlier that its settle check compares. After a step the centre figures settle to 0.002 dB within
+2 Tm at ss_hot, and the edge tone at 2.3990 GHz to 0.01 dB. The long leads of the separate edge runs were
+needed for the clock chain's start-up drift, which is gone by the time the edge segments start.
 
 The return loss of the driven port comes from the same runs. With the source's emf e and the port's
 differential voltage v, the reflection is 2v/e - 1, solved in A and B like every other output, and its worst
@@ -216,9 +225,9 @@ into the 25 ohm that the legs' terminations present to it.
 
 | bench | what it runs | figures |
 |---|---|---|
-| `ring_tx` | TX at the centre at four phases (25 ns each), then 2.3990 and 2.4827 GHz alone (57.6 and 73.6 ns) | `loss_db`, `iso_db`, `return_tx_db` at the centre and each edge, the power the TX source delivers, residuals and their penalties, `power_mw`, duty cycles, I-to-Q spacing and 10 to 90% edges of the gates, differential and common-mode lines at fm to 8fm at ANT and RX, `vpeak_tx_v` |
-| `ring_rx` | ANT at the centre at four phases | `loss_db`, `return_ant_db`, `iso_ant_tx_db`, residuals and their penalties |
-| `wakeup` | en at 5 ns through the co-simulated sequencer, three phases, each in its own ngspice process | `wakeup_ns`, `settle_ns`, `ready_ns` |
+| `ring_tx` | one run of 142.7 ns, TX at the centre at four phases, then 2.3990 and 2.4827 GHz | `loss_db`, `iso_db`, `return_tx_db` at the centre and each edge, the power the TX source delivers, residuals and their penalties, `power_mw`, duty cycles, I-to-Q spacing and 10 to 90% edges of the gates, differential and common-mode lines at fm to 8fm at ANT and RX, `vpeak_tx_v` |
+| `ring_rx` | one run of 62.4 ns, ANT at the centre at four phases | `loss_db`, `return_ant_db`, `iso_ant_tx_db`, residuals and their penalties |
+| `wakeup` | en at 5 ns through the co-simulated sequencer, three phases, each in its own ngspice process of 90 ns | `wakeup_ns`, `settle_ns`, `ready_ns` |
 | `spur` | TX centre tone with a 20 mVpp square wave at fm/64 on vdrv, three phases, 64 Tm window | `spur_dbc` |
 | `pdown` | en low, sequencer as kit transistors, vdd and vdrv equal and split to 1.08 and 1.32 V | `current_ua`, the worst of the three |
 | `rfcore_pdown` | the core alone, drv_en low, supplies equal and split | `current_ua` |
