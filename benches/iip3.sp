@@ -6,18 +6,11 @@ dipring iip3: TX to ANT third-order intercept from two tones at 189 and 190 of f
 .include $ROOT/benches/inc/circulator.inc
 .include $ROOT/benches/inc/held.inc
 
-* two tones in series in every tx leg; 0.1414 V a leg is -10 dBm a tone, 0.3166 V is -3 dBm
-.param alower=0.1414 aupper=0.1414
-rtx_p tx_p emf_p 50
-rtx_n tx_n emf_n 50
-vtx1_p emf_p tone_p sin(0 {alower} {189*fm/64})
-vtx2_p tone_p 0 sin(0 {aupper} {190*fm/64})
-vtx1_n emf_n tone_n sin(0 {-alower} {189*fm/64})
-vtx2_n tone_n 0 sin(0 {-aupper} {190*fm/64})
-rant_p ant_p 0 50
-rant_n ant_n 0 50
-rrx_p rx_p 0 50
-rrx_n rx_n 0 50
+* 0.4472 V a leg is 0 dBm a tone from 50 ohm
+.param low_dbm=-10 high_dbm=-3 drive_high=0 lower_on=1
+.param low_decades={low_dbm/20} high_decades={high_dbm/20}
+.param aupper={0.4472*pwr(10, drive_high ? high_decades : low_decades)} alower={lower_on*aupper}
+.include $ROOT/benches/inc/tones.inc
 
 .control
 set wr_singlescale
@@ -25,22 +18,13 @@ set wr_vecnames
 save emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
 let tstop = 15n + 64*tmc
 
-* two tones at -10 and at -3 dBm, then the upper tone alone at -3 dBm for the floor at the product bins
-foreach run 1 2 3
-  if $run = 1
-    set name = low
-    alterparam alower = 0.1414
-    alterparam aupper = 0.1414
+* two tones at the low and the high level, then the upper tone alone at the high level for the floor
+foreach name low high one
+  if $name = high
+    alterparam drive_high = 1
   end
-  if $run = 2
-    set name = high
-    alterparam alower = 0.3166
-    alterparam aupper = 0.3166
-  end
-  if $run = 3
-    set name = one
-    alterparam alower = 0
-    alterparam aupper = 0.3166
+  if $name = one
+    alterparam lower_on = 0
   end
   reset
   tran $&tstepc $&tstop 0 5p

@@ -1,15 +1,20 @@
 import numpy as np
 
 from measure.plan import RIPPLE_BIN, RIPPLE_WINDOW, TM
-from measure.runs import (ZERO_EMF, MeasureError, alternate_quarters, available, check_settled, check_window, dbm,
-                          delivered, phasor, read)
+from measure.runs import (ZERO_EMF, MeasureError, available, check_settled, check_window, dbm, delivered, phasor,
+                          read)
 
 COLUMNS = ("emf_p", "emf_n", "ant_p", "ant_n")
 TONES = (189, 190)
 PRODUCTS = (188, 191)
+CARRIER_BIN = 192
+NEAR_LINES = TONES + PRODUCTS + tuple(2 * CARRIER_BIN - line for line in TONES + PRODUCTS)
 LEVELS = ("ip_low.dat", "ip_high.dat")
 ONE_TONE = "ip_one.dat"
+TWO_TONES = "ip_two.dat"
 LEVEL_STEP_MIN = 6.0
+LEVEL_MATCH = 0.5
+FLOOR_MARGIN = 20.0
 SLOPE = 3.0
 SLOPE_TOLERANCE = 0.3
 
@@ -27,13 +32,27 @@ def lines(folder, name, tones):
     if np.min(np.abs(emf[[TONES.index(tone) for tone in tones]])) < ZERO_EMF:
         raise MeasureError(f"{run.name}: the EMF lacks the tone at bin {' or '.join(map(str, tones))}")
 
-    # clock lines are removed first. Only the upper tone is compared, because the image of the lower tone
-    # (bin 195) does not cancel between alternate quarters.
+    # clock lines first
     periods = values.reshape(round(RIPPLE_WINDOW / TM), -1, len(COLUMNS))
     steady = values - np.tile(periods.mean(axis=0), (len(periods), 1))
-    first, second = (gain(part) for part in alternate_quarters(run.time, steady, TONES[1] * RIPPLE_BIN))
+    first, second = (gain(part) for part in quarter_phasors(run.time, steady))
     check_settled(run.name, first, second, "alternate quarters of the window")
     return found
+
+
+def quarter_phasors(time, values):
+    # a plain phasor over alternate quarters takes in the product two bins below the tone, which reads as an
+    # unsettled gain at the upper levels, so the lines near the tone are fitted together on each set of quarters
+    parity = (np.arange(len(time)) * 4 // len(time)) % 2
+    frequencies = np.array(NEAR_LINES) * RIPPLE_BIN
+    result = []
+    for side in (0, 1):
+        angle = 2 * np.pi * np.outer(time[parity == side], frequencies)
+        basis = np.hstack([np.cos(angle), np.sin(angle)])
+        solution = np.linalg.lstsq(basis, values[parity == side], rcond=None)[0]
+        index = NEAR_LINES.index(TONES[1])
+        result.append(solution[index] - 1j * solution[index + len(NEAR_LINES)])
+    return result
 
 
 def sides(found):
@@ -53,7 +72,7 @@ def iip3(folder):
     alone = lines(folder, ONE_TONE, TONES[1:])
 
     step = min(upper["power_in"] - lower["power_in"] for lower, upper in zip(low, high))
-    if step < LEVEL_STEP_MIN:
+    if round(step, 2) < LEVEL_STEP_MIN:
         raise MeasureError(f"{LEVELS[1]} drives {step:.2f} dB above {LEVELS[0]}, not {LEVEL_STEP_MIN:g} dB or more")
     slopes = [(upper["intermodulation"] - lower["intermodulation"]) / (upper["power_in"] - lower["power_in"])
               for lower, upper in zip(low, high)]
@@ -80,3 +99,110 @@ def iip3(folder):
                                f"{SLOPE:g} +- {SLOPE_TOLERANCE:g}, so it is not third-order and no intercept is "
                                f"taken", figures)
     return figures
+
+
+def level(folder):
+    two = sides(lines(folder, TWO_TONES, TONES))
+    alone = lines(folder, ONE_TONE, TONES[1:])
+    return {"sides": two, "floor": [dbm(delivered(alone[index, 2:])) for index in (2, 3)]}
+
+
+def level_figures(found):
+    figures = {}
+    for (tone, product), side, floor in zip(zip(TONES, PRODUCTS), found["sides"], found["floor"]):
+        figures[f"pin_{tone}_dbm"] = side["power_in"]
+        figures[f"out_{tone}_dbm"] = side["fundamental"]
+        figures[f"im3_{product}_dbm"] = side["intermodulation"]
+        figures[f"floor_{product}_dbm"] = floor
+        figures[f"iip3_{product}_dbm"] = side["intercept"]
+    return figures
+
+
+def iip3_level(folder):
+    return level_figures(level(folder))
+
+
+def match_levels(found, levels):
+    matched = {}
+    for folder, result in found.items():
+        drive = np.mean([side["power_in"] for side in result["sides"]])
+        nearest = min(levels, key=lambda nominal: abs(nominal - drive))
+        if abs(nearest - drive) > LEVEL_MATCH:
+            raise MeasureError(f"{folder}: drives {drive:.2f} dBm a tone, none of the sweep's levels")
+        if nearest in matched:
+            raise MeasureError(f"{folder} and {matched[nearest][0]} both drive {nearest:g} dBm a tone")
+        matched[nearest] = (folder, result)
+    return {nominal: result for nominal, (folder, result) in matched.items()}
+
+
+def slope(lower, upper, side):
+    low, high = lower["sides"][side], upper["sides"][side]
+    return (high["intermodulation"] - low["intermodulation"]) / (high["power_in"] - low["power_in"])
+
+
+def qualifies(lower, upper):
+    step = min(high["power_in"] - low["power_in"] for low, high in zip(lower["sides"], upper["sides"]))
+    if round(step, 2) < LEVEL_STEP_MIN:
+        return False
+    if any(abs(slope(lower, upper, side) - SLOPE) > SLOPE_TOLERANCE for side in range(2)):
+        return False
+    return all(result["sides"][side]["intermodulation"] - result["floor"][side] >= FLOOR_MARGIN
+               for result in (lower, upper) for side in range(2))
+
+
+def choose_pair(sweep):
+    order = sorted(sweep)
+    pairs = [(lower, upper) for j, upper in enumerate(order) for lower in order[:j]
+             if qualifies(sweep[lower], sweep[upper])]
+    if not pairs:
+        return None
+
+    # the lowest qualifying upper level keeps compression out, and the widest span below it steadies the slope
+    return min(pairs, key=lambda pair: (pair[1], pair[0]))
+
+
+def sweep_rows(sweep, pair):
+    rows = []
+    order = sorted(sweep)
+    for index, nominal in enumerate(order):
+        result = sweep[nominal]
+        row = {"level_dbm": nominal, **level_figures(result)}
+        for side, product in enumerate(PRODUCTS):
+            row[f"slope_{product}"] = slope(sweep[order[index - 1]], result, side) if index else float("nan")
+        row["pair"] = int(pair is not None and nominal in pair)
+        rows.append(row)
+    return rows
+
+
+def pair_figures(sweep, pair):
+    lower, upper = sweep[pair[0]], sweep[pair[1]]
+    worst = min(range(2), key=lambda side: upper["sides"][side]["intercept"])
+    return {
+        "iip3_dbm": upper["sides"][worst]["intercept"],
+        "pin_dbm": upper["sides"][worst]["power_in"],
+        "pin_low_dbm": lower["sides"][worst]["power_in"],
+        "gain_db": upper["sides"][worst]["fundamental"] - upper["sides"][worst]["power_in"],
+        "iip3_low_dbm": min(side["intercept"] for side in lower["sides"]),
+        **{f"im3_slope_{product}": slope(lower, upper, side) for side, product in enumerate(PRODUCTS)},
+    }
+
+
+def iip3_sweep(folders, levels):
+    if len(levels) < 2 or len(set(levels)) != len(levels):
+        raise MeasureError("the sweep needs two or more distinct levels")
+    found, failures = {}, []
+    for folder in folders:
+        try:
+            found[folder] = level(folder)
+        except MeasureError as error:
+            failures.append(str(error))
+    sweep = match_levels(found, levels)
+    absent = [nominal for nominal in sorted(levels) if nominal not in sweep]
+    if absent:
+        failures.append(f"no measured run at {', '.join(f'{nominal:g}' for nominal in absent)} dBm a tone")
+    pair = choose_pair(sweep)
+    if pair is None:
+        failures.append(f"no two levels {LEVEL_STEP_MIN:g} dB or more apart have both IM3 slopes within {SLOPE:g} +- "
+                        f"{SLOPE_TOLERANCE:g} and both products {FLOOR_MARGIN:g} dB or more above the floor, so no "
+                        f"intercept is taken")
+    return sweep_rows(sweep, pair), pair and pair_figures(sweep, pair), failures
