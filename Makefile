@@ -103,3 +103,4 @@ include mk/rf.mk
 include mk/model.mk
 include mk/match.mk
 include mk/coil.mk
+include mk/iip3.mk

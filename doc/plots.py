@@ -135,12 +135,56 @@ def spectrum(records, out):
     save(figure, "datasheet_spectrum.png", out)
 
 
+def iip3(sweep, out):
+    if not Path(sweep).is_file():
+        sys.exit(f"plots: no {sweep}; run make iip3-sweep first")
+    lines = Path(sweep).read_text().splitlines()
+    header = lines[0].split(",")
+    table = {name: np.array([float(line.split(",")[index]) for line in lines[1:]]) for index, name in enumerate(header)}
+    level = table["level_dbm"]
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(level, table["out_189_dbm"], "^", label="tone at 189, output")
+    axis.plot(level, table["out_190_dbm"], "v", label="tone at 190, output")
+    axis.plot(level, table["im3_188_dbm"], "s", label="IM3 at 188")
+    axis.plot(level, table["im3_191_dbm"], "D", label="IM3 at 191")
+    axis.plot(level, np.maximum(table["floor_188_dbm"], table["floor_191_dbm"]), "x", color="0.5",
+              label="floor, one tone")
+
+    top = 20.0
+    pair = np.flatnonzero(table["pair"] == 1)
+    if len(pair):
+        upper = pair[-1]
+        intercepts = [level[upper] + (table[f"out_{tone}_dbm"][upper] - table[f"im3_{product}_dbm"][upper]) / 2
+                      for tone, product in ((189, 188), (190, 191))]
+        side = int(np.argmin(intercepts))
+        tone, product = ((189, 188), (190, 191))[side]
+        intercept = intercepts[side]
+        span = np.array([level[0], intercept + 2])
+        axis.plot(span, table[f"out_{tone}_dbm"][upper] + span - level[upper], "k", lw=0.8)
+        axis.plot(span, table[f"im3_{product}_dbm"][upper] + 3 * (span - level[upper]), "k--", lw=0.8)
+        axis.axvline(intercept, color="r", lw=0.8, ls=":")
+        top = max(top, table[f"out_{tone}_dbm"][upper] + intercept - level[upper] + 10)
+        axis.plot(level[pair], table[f"im3_{product}_dbm"][pair], "o", mfc="none", mec="r", ms=11,
+                  label=f"pair taken, IIP3 {intercept:+.1f} dBm")
+    axis.set_ylim(min(table["floor_188_dbm"].min(), table["floor_191_dbm"].min()) - 5, top)
+    axis.set_xlabel("input level a tone (dBm)")
+    axis.set_ylabel("output at ANT (dBm)")
+    axis.set_title("two tones TX to ANT, extracted core, tt")
+    axis.legend(fontsize=7)
+    save(figure, "datasheet_iip3.png", out)
+
+
 def main():
     parser = argparse.ArgumentParser(prog="doc/plots.py")
+    parser.add_argument("plot", nargs="?", choices=("datasheet", "iip3"), default="datasheet")
+    parser.add_argument("--sweep", default=str(ROOT / "build/records/iip3-sweep.csv"))
     parser.add_argument("--records", default=str(ROOT / "build/records"))
     parser.add_argument("--runs", default=str(ROOT / "build/signoff/plots/spec"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
     options = parser.parse_args()
+    if options.plot == "iip3":
+        iip3(options.sweep, options.out)
+        return
     ring = Path(options.runs) / "ring_tx/tt"
     band(options.records, ring_points(ring), options.out)
     carrier_phase(ring, options.out)
