@@ -19,11 +19,16 @@ save emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
 let tstop = 15n + 64*tmc
 
 * two tones at the low and the high level, then the upper tone alone at the high level for the floor
-foreach name low high one
-  if $name = high
+foreach pass 1 2 3
+  if $pass = 1
+    set name = low
+  end
+  if $pass = 2
+    set name = high
     alterparam drive_high = 1
   end
-  if $name = one
+  if $pass = 3
+    set name = one
     alterparam lower_on = 0
   end
   reset

@@ -20,8 +20,12 @@ save emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
 let tstop = 15n + 64*tmc
 
 * reset restores the deck's options, so the tighter reltol is set after it
-foreach name two one
-  if $name = one
+foreach pass 1 2
+  if $pass = 1
+    set name = two
+  end
+  if $pass = 2
+    set name = one
     alterparam lower_on = 0
   end
   reset
