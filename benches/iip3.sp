@@ -7,9 +7,10 @@ dipring iip3: TX to ANT third-order intercept from two tones at 189 and 190 of f
 .include $ROOT/benches/inc/held.inc
 
 * 0.4472 V a leg is 0 dBm a tone from 50 ohm
-.param low_dbm=-10 high_dbm=-3 drive_high=0 lower_on=1
+.param low_dbm=-9 high_dbm=-3 sim_reltol=1e-5 drive_high=0 lower_on=1
 .param low_decades={low_dbm/20} high_decades={high_dbm/20}
 .param aupper={0.4472*pwr(10, drive_high ? high_decades : low_decades)} alower={lower_on*aupper}
+.csparam reltolc={sim_reltol}
 .include $ROOT/benches/inc/tones.inc
 
 .control
@@ -18,7 +19,8 @@ set wr_vecnames
 save emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
 let tstop = 15n + 64*tmc
 
-* two tones at the low and the high level, then the upper tone alone at the high level for the floor
+* two tones at the low and the high level, then the upper tone alone at the high level for the floor. reset
+* restores the deck's options, so the tighter reltol is set after it.
 foreach pass 1 2 3
   if $pass = 1
     set name = low
@@ -32,6 +34,7 @@ foreach pass 1 2 3
     alterparam lower_on = 0
   end
   reset
+  option reltol=$&reltolc
   tran $&tstepc $&tstop 0 5p
   rusage time
   linearize

@@ -7,10 +7,10 @@ dipring iip3 level: TX to ANT two tones at 189 and 190 of fm/64 at one level, th
 .include $ROOT/benches/inc/held.inc
 
 * 0.4472 V a leg is 0 dBm a tone from 50 ohm
-.param level_dbm=-3 relt=1e-5 lower_on=1
+.param level_dbm=-3 sim_reltol=1e-5 lower_on=1
 .param level_decades={level_dbm/20}
 .param aupper={0.4472*pwr(10, level_decades)} alower={lower_on*aupper}
-.csparam reltolc={relt}
+.csparam reltolc={sim_reltol}
 .include $ROOT/benches/inc/tones.inc
 
 .control
