@@ -19,7 +19,7 @@ set wr_vecnames
 save emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
 let tstop = 15n + 64*tmc
 
-* two tones at the low and the high level, then the upper tone alone at the high level for the floor. reset
+* two tones at the low and the high level, then the upper tone alone at the low level for the floor. reset
 * restores the deck's options, so the tighter reltol is set after it.
 foreach pass 1 2 3
   if $pass = 1
@@ -31,6 +31,7 @@ foreach pass 1 2 3
   end
   if $pass = 3
     set name = one
+    alterparam drive_high = 0
     alterparam lower_on = 0
   end
   reset

@@ -77,9 +77,11 @@ def iip3(folder):
     slopes = [(upper["intermodulation"] - lower["intermodulation"]) / (upper["power_in"] - lower["power_in"])
               for lower, upper in zip(low, high)]
 
-    # the intercept is read at the higher level; the floor is what the products' bins hold with one tone alone
+    # the intercept is read at the higher level. The floor is what the products' bins hold with one tone alone
+    # at the lower level, where the products come nearest to it.
     worst = min(range(2), key=lambda side: high[side]["intercept"])
     reference = dbm(delivered(alone[1, 2:]))
+    floors = [dbm(delivered(alone[index, 2:])) for index in (2, 3)]
     figures = {
         "iip3_dbm": high[worst]["intercept"],
         "im3_slope": slopes[worst],
@@ -89,8 +91,9 @@ def iip3(folder):
         "pin_low_dbm": low[worst]["power_in"],
         **{f"im3_slope_{product}": slope for product, slope in zip(PRODUCTS, slopes)},
         **{f"im3_{product}_dbc": side["intermodulation"] - side["fundamental"] for product, side in zip(PRODUCTS, high)},
-        **{f"floor_{product}_dbc": dbm(delivered(alone[index, 2:])) - reference
-           for index, product in enumerate(PRODUCTS, start=2)},
+        **{f"floor_{product}_dbc": floor - reference for product, floor in zip(PRODUCTS, floors)},
+        **{f"floor_margin_{product}_db": side["intermodulation"] - floor
+           for product, side, floor in zip(PRODUCTS, low, floors)},
     }
     for product, slope in zip(PRODUCTS, slopes):
         if abs(slope - SLOPE) > SLOPE_TOLERANCE:
@@ -98,6 +101,11 @@ def iip3(folder):
                                f"{low[0]['power_in']:.1f} and {high[0]['power_in']:.1f} dBm, not "
                                f"{SLOPE:g} +- {SLOPE_TOLERANCE:g}, so it is not third-order and no intercept is "
                                f"taken", figures)
+    for product, side, floor in zip(PRODUCTS, low, floors):
+        if side["intermodulation"] - floor < FLOOR_MARGIN:
+            raise MeasureError(f"the product at bin {product} sits {side['intermodulation'] - floor:.1f} dB above the "
+                               f"floor at {side['power_in']:.1f} dBm, not {FLOOR_MARGIN:g} dB or more, so no intercept "
+                               f"is taken", figures)
     return figures
 
 
@@ -135,7 +143,7 @@ def match_levels(found, levels):
     return {nominal: result for nominal, (folder, result) in matched.items()}
 
 
-def slope(lower, upper, side):
+def im3_slope(lower, upper, side):
     low, high = lower["sides"][side], upper["sides"][side]
     return (high["intermodulation"] - low["intermodulation"]) / (high["power_in"] - low["power_in"])
 
@@ -144,7 +152,7 @@ def qualifies(lower, upper):
     step = min(high["power_in"] - low["power_in"] for low, high in zip(lower["sides"], upper["sides"]))
     if round(step, 2) < LEVEL_STEP_MIN:
         return False
-    if any(abs(slope(lower, upper, side) - SLOPE) > SLOPE_TOLERANCE for side in range(2)):
+    if any(abs(im3_slope(lower, upper, side) - SLOPE) > SLOPE_TOLERANCE for side in range(2)):
         return False
     return all(result["sides"][side]["intermodulation"] - result["floor"][side] >= FLOOR_MARGIN
                for result in (lower, upper) for side in range(2))
@@ -168,7 +176,7 @@ def sweep_rows(sweep, pair):
         result = sweep[nominal]
         row = {"level_dbm": nominal, **level_figures(result)}
         for side, product in enumerate(PRODUCTS):
-            row[f"slope_{product}"] = slope(sweep[order[index - 1]], result, side) if index else float("nan")
+            row[f"slope_{product}"] = im3_slope(sweep[order[index - 1]], result, side) if index else float("nan")
         row["pair"] = int(pair is not None and nominal in pair)
         rows.append(row)
     return rows
@@ -183,7 +191,7 @@ def pair_figures(sweep, pair):
         "pin_low_dbm": lower["sides"][worst]["power_in"],
         "gain_db": upper["sides"][worst]["fundamental"] - upper["sides"][worst]["power_in"],
         "iip3_low_dbm": min(side["intercept"] for side in lower["sides"]),
-        **{f"im3_slope_{product}": slope(lower, upper, side) for side, product in enumerate(PRODUCTS)},
+        **{f"im3_slope_{product}": im3_slope(lower, upper, side) for side, product in enumerate(PRODUCTS)},
     }
 
 

@@ -7,7 +7,7 @@ from test_measure_signals import decibels, edit_run, line, measure, periods, set
 TONE_EMF = {189: 0.6325 * np.exp(0.4j), 190: 0.56 * np.exp(-1.1j)}
 TONE_GAIN = {189: 0.45 * np.exp(0.2j), 190: 0.38 * np.exp(0.1j)}
 STEP_DB = 7.0
-FLOOR = {188: 2e-6 * np.exp(1j), 191: 1e-6}
+FLOOR = {188: 2e-7 * np.exp(1j), 191: 1e-7}
 
 
 def write_tones(path, emfs, products):
@@ -24,12 +24,12 @@ def write_tones(path, emfs, products):
     write_run(path, time, settle_in(time, signals, 8 * TM))
 
 
-def write_iip3(folder, products, slopes=(3.0, 3.0), step_db=STEP_DB, alone=(190,)):
+def write_iip3(folder, products, slopes=(3.0, 3.0), step_db=STEP_DB, alone=(190,), floor=FLOOR):
     write_tones(folder / "ip_high.dat", TONE_EMF, products)
     low = {index: emf * 10 ** (-step_db / 20) for index, emf in TONE_EMF.items()}
     write_tones(folder / "ip_low.dat", low, {index: amplitude * 10 ** (-slope * step_db / 20)
                                              for (index, amplitude), slope in zip(products.items(), slopes)})
-    write_tones(folder / "ip_one.dat", {index: TONE_EMF[index] for index in alone}, FLOOR)
+    write_tones(folder / "ip_one.dat", {index: low[index] for index in alone}, floor)
 
 
 def side_figures(products, scale=1.0, slopes=(3.0, 3.0)):
@@ -70,9 +70,13 @@ def test_floor_from_the_upper_tone_alone(tmp_path, capsys):
     write_iip3(tmp_path, products)
     code, figures, errors = measure(capsys, tmp_path, "iip3")
     assert code == 0, errors
-    tone = abs(TONE_GAIN[190] * TONE_EMF[190] / 2)
+    scale = 10 ** (-STEP_DB / 20)
+    tone = abs(TONE_GAIN[190] * TONE_EMF[190] / 2) * scale
     assert figures["floor_188_dbc"] == pytest.approx(20 * np.log10(abs(FLOOR[188]) / tone), abs=0.01)
     assert figures["floor_191_dbc"] == pytest.approx(20 * np.log10(abs(FLOOR[191]) / tone), abs=0.01)
+    for product in (188, 191):
+        margin = 20 * np.log10(products[product] * scale ** 3 / abs(FLOOR[product]))
+        assert figures[f"floor_margin_{product}_db"] == pytest.approx(margin, abs=0.01)
     for product, tone_index in ((188, 189), (191, 190)):
         level = 20 * np.log10(products[product] / abs(TONE_GAIN[tone_index] * TONE_EMF[tone_index] / 2))
         assert figures[f"im3_{product}_dbc"] == pytest.approx(level, abs=0.01)
@@ -88,6 +92,22 @@ def test_intercept_refused_off_a_slope_of_three(tmp_path, capsys, slopes, shown)
     assert f"rises {shown} dB a dB of tone" in errors
     assert "not 3 +- 0.3" in errors
     assert figures["iip3_dbm"] == pytest.approx(min(side_figures(products, slopes=slopes))[0], abs=0.01)
+
+
+@pytest.mark.parametrize("near", [188, 191])
+def test_intercept_refused_near_the_floor(tmp_path, capsys, near):
+    products = {188: 3e-4, 191: 1e-4}
+    low = products[near] * 10 ** (-3 * STEP_DB / 20)
+    floor = {**FLOOR, near: low * 10 ** (-19 / 20)}
+    write_iip3(tmp_path, products, floor=floor)
+    code, figures, errors = measure(capsys, tmp_path, "iip3")
+    assert code == 1
+    assert f"the product at bin {near} sits 19.0 dB above the floor" in errors
+    assert figures[f"floor_margin_{near}_db"] == pytest.approx(19.0, abs=0.01)
+    floor[near] = low * 10 ** (-21 / 20)
+    write_iip3(tmp_path, products, floor=floor)
+    code, figures, errors = measure(capsys, tmp_path, "iip3")
+    assert code == 0, errors
 
 
 @pytest.mark.parametrize("name", ["ip_low.dat", "ip_high.dat", "ip_one.dat"])
