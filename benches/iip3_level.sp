@@ -17,7 +17,9 @@ dipring iip3 level: TX to ANT two tones at 189 and 190 of fm/64 at one level, th
 set wr_singlescale
 set wr_vecnames
 save emf_p emf_n tx_p tx_n ant_p ant_n rx_p rx_n
-let tstop = 15n + 64*tmc
+* the window is the last 64 Tm. 15 ns of settling alone left a skirt around the tone 15 dB above the floor
+* that a later window shows, so 16 Tm more are simulated ahead of it.
+let tstop = 15n + 80*tmc
 
 * reset restores the deck's options, so the tighter reltol is set after it
 foreach pass 1 2
