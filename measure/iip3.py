@@ -7,12 +7,11 @@ from measure.runs import (ZERO_EMF, MeasureError, available, check_settled, chec
 COLUMNS = ("emf_p", "emf_n", "ant_p", "ant_n")
 TONES = (189, 190)
 PRODUCTS = (188, 191)
-CARRIER_BIN = 192
-NEAR_LINES = TONES + PRODUCTS + tuple(2 * CARRIER_BIN - line for line in TONES + PRODUCTS)
 LEVELS = ("ip_low.dat", "ip_high.dat")
 ONE_TONE = "ip_one.dat"
 TWO_TONES = "ip_two.dat"
 LEVEL_STEP_MIN = 6.0
+SETTLE_SHIFT = 16 * TM
 LEVEL_MATCH = 0.5
 FLOOR_MARGIN = 20.0
 SLOPE = 3.0
@@ -24,7 +23,8 @@ def gain(phasors):
 
 
 def lines(folder, name, tones):
-    run = read(folder, name, COLUMNS).tail(RIPPLE_WINDOW)
+    whole = read(folder, name, COLUMNS)
+    run = whole.tail(RIPPLE_WINDOW)
     check_window(run, np.array(tones) * RIPPLE_BIN, COLUMNS[2:])
     values = run.stack(COLUMNS)
     found = phasor(run.time, values, np.array(TONES + PRODUCTS) * RIPPLE_BIN)
@@ -32,27 +32,12 @@ def lines(folder, name, tones):
     if np.min(np.abs(emf[[TONES.index(tone) for tone in tones]])) < ZERO_EMF:
         raise MeasureError(f"{run.name}: the EMF lacks the tone at bin {' or '.join(map(str, tones))}")
 
-    # clock lines first
-    periods = values.reshape(round(RIPPLE_WINDOW / TM), -1, len(COLUMNS))
-    steady = values - np.tile(periods.mean(axis=0), (len(periods), 1))
-    first, second = (gain(part) for part in quarter_phasors(run.time, steady))
-    check_settled(run.name, first, second, "alternate quarters of the window")
+    # the upper tone's gain is compared with a window 16 Tm earlier. Alternate quarters of one window took in
+    # the products of high order at +6 dBm a tone and read 0.1 dB where the gain held to 1e-4 dB.
+    earlier = whole.tail(RIPPLE_WINDOW, before=SETTLE_SHIFT)
+    first, second = (gain(phasor(part.time, part.stack(COLUMNS), TONES[1] * RIPPLE_BIN)) for part in (earlier, run))
+    check_settled(run.name, first, second, "the window and one 16 Tm earlier")
     return found
-
-
-def quarter_phasors(time, values):
-    # a plain phasor over alternate quarters takes in the product two bins below the tone, which reads as an
-    # unsettled gain at the upper levels, so the lines near the tone are fitted together on each set of quarters
-    parity = (np.arange(len(time)) * 4 // len(time)) % 2
-    frequencies = np.array(NEAR_LINES) * RIPPLE_BIN
-    result = []
-    for side in (0, 1):
-        angle = 2 * np.pi * np.outer(time[parity == side], frequencies)
-        basis = np.hstack([np.cos(angle), np.sin(angle)])
-        solution = np.linalg.lstsq(basis, values[parity == side], rcond=None)[0]
-        index = NEAR_LINES.index(TONES[1])
-        result.append(solution[index] - 1j * solution[index + len(NEAR_LINES)])
-    return result
 
 
 def sides(found):

@@ -11,7 +11,7 @@ FLOOR = {188: 2e-7 * np.exp(1j), 191: 1e-7}
 
 
 def write_tones(path, emfs, products):
-    time = periods(72)
+    time = periods(88)
     signals = {"emf_p": 0 * time, "emf_n": 0 * time, "ant_p": line(time, FIN, 0.003)}
     for index, emf in emfs.items():
         signals["emf_p"] = signals["emf_p"] + line(time, index * RIPPLE_BIN, emf / 2)
@@ -72,11 +72,12 @@ def test_floor_from_the_upper_tone_alone(tmp_path, capsys):
     assert code == 0, errors
     scale = 10 ** (-STEP_DB / 20)
     tone = abs(TONE_GAIN[190] * TONE_EMF[190] / 2) * scale
-    assert figures["floor_188_dbc"] == pytest.approx(20 * np.log10(abs(FLOOR[188]) / tone), abs=0.01)
-    assert figures["floor_191_dbc"] == pytest.approx(20 * np.log10(abs(FLOOR[191]) / tone), abs=0.01)
+    # the floor sits 120 dB under the tone, where the files' eight digits of time leave a few hundredths of a dB
+    assert figures["floor_188_dbc"] == pytest.approx(20 * np.log10(abs(FLOOR[188]) / tone), abs=0.05)
+    assert figures["floor_191_dbc"] == pytest.approx(20 * np.log10(abs(FLOOR[191]) / tone), abs=0.05)
     for product in (188, 191):
         margin = 20 * np.log10(products[product] * scale ** 3 / abs(FLOOR[product]))
-        assert figures[f"floor_margin_{product}_db"] == pytest.approx(margin, abs=0.01)
+        assert figures[f"floor_margin_{product}_db"] == pytest.approx(margin, abs=0.05)
     for product, tone_index in ((188, 189), (191, 190)):
         level = 20 * np.log10(products[product] / abs(TONE_GAIN[tone_index] * TONE_EMF[tone_index] / 2))
         assert figures[f"im3_{product}_dbc"] == pytest.approx(level, abs=0.01)
@@ -103,7 +104,7 @@ def test_intercept_refused_near_the_floor(tmp_path, capsys, near):
     code, figures, errors = measure(capsys, tmp_path, "iip3")
     assert code == 1
     assert f"the product at bin {near} sits 19.0 dB above the floor" in errors
-    assert figures[f"floor_margin_{near}_db"] == pytest.approx(19.0, abs=0.01)
+    assert figures[f"floor_margin_{near}_db"] == pytest.approx(19.0, abs=0.05)
     floor[near] = low * 10 ** (-21 / 20)
     write_iip3(tmp_path, products, floor=floor)
     code, figures, errors = measure(capsys, tmp_path, "iip3")
@@ -158,4 +159,4 @@ def test_intercept_drift_is_unsettled(tmp_path, capsys, name):
     code, figures, errors = measure(capsys, tmp_path, "iip3")
     assert code == 1
     assert name in errors
-    assert "alternate quarters" in errors
+    assert "the window and one 16 Tm earlier" in errors

@@ -162,5 +162,5 @@ def test_sweep_unsettled_level(tmp_path, capsys):
     edit_run(runs[6] / "ip_two.dat", drift)
     code, figures, errors = sweep(capsys, runs)
     assert code == 1
-    assert "alternate quarters" in errors
+    assert "the window and one 16 Tm earlier" in errors
     assert figures["iip3_dbm"] == pytest.approx(20.0, abs=0.01)
