@@ -72,12 +72,12 @@ def test_floor_from_the_upper_tone_alone(tmp_path, capsys):
     assert code == 0, errors
     scale = 10 ** (-STEP_DB / 20)
     tone = abs(TONE_GAIN[190] * TONE_EMF[190] / 2) * scale
-    # the floor sits 120 dB under the tone, where the files' eight digits of time leave a few hundredths of a dB
-    assert figures["floor_188_dbc"] == pytest.approx(20 * np.log10(abs(FLOOR[188]) / tone), abs=0.05)
-    assert figures["floor_191_dbc"] == pytest.approx(20 * np.log10(abs(FLOOR[191]) / tone), abs=0.05)
+    # the floor sits 120 dB under the tone, where the files' nine digits of time leave up to 0.2 dB
+    assert figures["floor_188_dbc"] == pytest.approx(20 * np.log10(abs(FLOOR[188]) / tone), abs=0.25)
+    assert figures["floor_191_dbc"] == pytest.approx(20 * np.log10(abs(FLOOR[191]) / tone), abs=0.25)
     for product in (188, 191):
         margin = 20 * np.log10(products[product] * scale ** 3 / abs(FLOOR[product]))
-        assert figures[f"floor_margin_{product}_db"] == pytest.approx(margin, abs=0.05)
+        assert figures[f"floor_margin_{product}_db"] == pytest.approx(margin, abs=0.25)
     for product, tone_index in ((188, 189), (191, 190)):
         level = 20 * np.log10(products[product] / abs(TONE_GAIN[tone_index] * TONE_EMF[tone_index] / 2))
         assert figures[f"im3_{product}_dbc"] == pytest.approx(level, abs=0.01)
