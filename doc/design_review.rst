@@ -296,3 +296,23 @@ Review of the signed-off single-path macro
      - The core's DRC runs without density and antenna rules, and no document says so.
      - Open.
      - Open: ``drc_rule_note`` in ``signoff/pending``.
+
+Review after the port-match and driver work
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 38
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - H5
+     - The IM3 slope between -10 and -3 dBm a tone fell to 2.2 to 2.4 dB a dB with the new drivers.
+     - The products at those levels were numerical. Both intercept decks run at reltol 1e-5 and settle 16 Tm
+       longer, and the slopes then read 3.2 dB a dB or more at every level (note "IM3 slope of the intercept
+       bench").
+       No pair of levels holds 3 +- 0.3, so the stretch row stays open as ``iip3`` in ``signoff/pending``.
+     - ``make iip3-sweep`` from -12 to +6 dBm a tone at tt; ``iip3`` at -9 and -3 dBm; measurement tests of
+       the pair's choice, the floor margin and the slope check.

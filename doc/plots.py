@@ -152,24 +152,30 @@ def iip3(sweep, out):
 
     top = 20.0
     pair = np.flatnonzero(table["pair"] == 1)
-    if len(pair):
-        upper = pair[-1]
-        intercepts = [level[upper] + (table[f"out_{tone}_dbm"][upper] - table[f"im3_{product}_dbm"][upper]) / 2
+    clear = np.flatnonzero(np.minimum(table["im3_188_dbm"] - table["floor_188_dbm"],
+                                      table["im3_191_dbm"] - table["floor_191_dbm"]) >= 20)
+    if len(pair) or len(clear):
+        # with no pair taken, the slopes of 1 and 3 are drawn from the lowest level clear of the floor
+        through = pair[-1] if len(pair) else clear[0]
+        intercepts = [level[through] + (table[f"out_{tone}_dbm"][through] - table[f"im3_{product}_dbm"][through]) / 2
                       for tone, product in ((189, 188), (190, 191))]
         side = int(np.argmin(intercepts))
         tone, product = ((189, 188), (190, 191))[side]
         intercept = intercepts[side]
         span = np.array([level[0], intercept + 2])
-        axis.plot(span, table[f"out_{tone}_dbm"][upper] + span - level[upper], "k", lw=0.8)
-        axis.plot(span, table[f"im3_{product}_dbm"][upper] + 3 * (span - level[upper]), "k--", lw=0.8)
-        axis.axvline(intercept, color="r", lw=0.8, ls=":")
-        top = max(top, table[f"out_{tone}_dbm"][upper] + intercept - level[upper] + 10)
-        axis.plot(level[pair], table[f"im3_{product}_dbm"][pair], "o", mfc="none", mec="r", ms=11,
-                  label=f"pair taken, IIP3 {intercept:+.1f} dBm")
+        style = "--" if len(pair) else ":"
+        axis.plot(span, table[f"out_{tone}_dbm"][through] + span - level[through], "k" + style, lw=0.8)
+        axis.plot(span, table[f"im3_{product}_dbm"][through] + 3 * (span - level[through]), "k" + style, lw=0.8,
+                  label=None if len(pair) else f"slopes 1 and 3 from {level[through]:g} dBm, no intercept taken")
+        top = max(top, table[f"out_{tone}_dbm"][through] + intercept - level[through] + 10)
+        if len(pair):
+            axis.axvline(intercept, color="r", lw=0.8, ls=":")
+            axis.plot(level[pair], table[f"im3_{product}_dbm"][pair], "o", mfc="none", mec="r", ms=11,
+                      label=f"pair taken, IIP3 {intercept:+.1f} dBm")
     axis.set_ylim(min(table["floor_188_dbm"].min(), table["floor_191_dbm"].min()) - 5, top)
     axis.set_xlabel("input level a tone (dBm)")
     axis.set_ylabel("output at ANT (dBm)")
-    axis.set_title("two tones TX to ANT, extracted core, tt")
+    axis.set_title("two tones TX to ANT, extracted core, tt (make iip3-sweep)")
     axis.legend(fontsize=7)
     save(figure, "datasheet_iip3.png", out)
 

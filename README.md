@@ -84,9 +84,13 @@ repeated on the present core.
 
 The fourth carrier phase moved the worst case by at most 0.010 dB of loss (ss_hot) and 0.12 dB of isolation
 (ss_cold), with residuals up to 2.8% of |A| + |B| at RX against the 10% limit. The IIP3 stretch figure is not
-taken: between -10 and -3 dBm a tone the product at bin 188 rises 2.18 dB a dB and the one at 191 2.44 dB a dB,
-so both miss 3 +- 0.3. At -3 dBm a tone the products are -67.4 and -66.1 dBc, 26 dB or more above the floor of
--93 to -98 dBc that the one-tone run shows, and the intercept read there would be +30.1 dBm.
+taken. The level sweep at tt on the extracted core (`make iip3-sweep`, two tones from -12 to +6 dBm a tone in 3 dB steps, reltol 1e-5)
+finds no two levels 6 dB apart at which both IM3 products rise 3 +- 0.3 dB a dB. They rise 3.2 to 3.7 dB a dB
+up to -3 dBm a tone and 4.3 to 6.6 dB a dB above, and the nearest pair, -9 and -3 dBm, reads 3.32 and 3.30 with
+the floor 32 dB or more under the products. The intercept read at each level falls from +33.1 dBm at -12 dBm a
+tone to +19.7 dBm at +6 dBm. The `iip3` bench runs that pair and prints the same refusal. The slopes of 2.2 to
+2.4 read earlier at reltol 1e-4 came from the simulator's step control, not from the circuit (note "IM3 slope of
+the intercept bench").
 
 The power-down current is averaged over 40 whole periods of the running clock; the comparison with the schematic
 was made with the earlier 15 to 20 ns window, which read high (`doc/notes/pdown-window.rst`).
@@ -224,7 +228,8 @@ into the 25 ohm that the legs' terminations present to it.
 | `rfcore_pdown` | the core alone, drv_en low, supplies equal and split | `current_ua` |
 | `clkrx_start` | receiver loaded by the divider, rx_on rising | `startup_ns`, `duty_pct` |
 | `clkrx_loop` | loop gain of the self-bias resistor loop by two-port injection | `pm_deg`, `ugf_hz` |
-| `iip3` | two tones at 189 and 190 of fm/64 at -10 and -3 dBm a tone, then the upper tone alone | `iip3_dbm` where the IM3 slope is 3 +- 0.3, the slopes, the floor at the IM3 bins |
+| `iip3` | two tones at 189 and 190 of fm/64 at -9 and -3 dBm a tone, then the upper tone alone at -9 dBm, each run at reltol 1e-5 with 34.6 ns of settling ahead of a 64 Tm window | `iip3_dbm` where the IM3 slope is 3 +- 0.3 and the products sit 20 dB or more above the floor, the slopes, the floor at the IM3 bins |
+| `iip3_level` | the same two tones at one level, then the upper tone alone (`corners/iip3_sweep.toml`, `make iip3-sweep`) | each tone's output, both products and the floor at their bins, in dBm |
 | `clockchain` | receiver, divider and the core's drivers into both quads, ring nodes terminated | gate crossing skews, `spread_ps`, overlaps, duty cycles, supply power |
 | `seq_reset` | the Icarus reset test of the sequencer | `unknown_outputs` |
 | `rf_path` | each switch path of the core held on at ss_hot, on Magic's resistance extraction and on the schematic | wiring resistance of each path |
@@ -271,6 +276,8 @@ Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Python 3 and t
 | `make tracking-clock` | `ring_tx` at the centre with clk_in at fin / 1.5 for 2.40 and 2.48 GHz, tt and ff_hot |
 | `make coil-tolerance` | `ring_tx` at ff_hot with each coil value at the end of its tolerance, one case a run |
 | `make iip3` | the two-tone intercept at the typical corner |
+| `make iip3-sweep` | `iip3_level` at tt from -12 to +6 dBm a tone in 3 dB steps, three at a time; prints the table and the pair of levels that the intercept is taken from |
+| `make iip3-plot` | the datasheet's intercept plot from the last sweep's table |
 | `make powerup` | the power-up run at every corner; fails if an output rises or the current passes 4 uA |
 | `make seq-flow`, `make seq-bench` | the sequencer's flow and its bench around the model |
 | `make model-band`, `model-spectrum`, `model-duty` | the model's records at the typical corner's parameters |
