@@ -84,13 +84,13 @@ repeated on the present core.
 
 The fourth carrier phase moved the worst case by at most 0.010 dB of loss (ss_hot) and 0.12 dB of isolation
 (ss_cold), with residuals up to 2.8% of |A| + |B| at RX against the 10% limit. The IIP3 stretch figure is not
-taken. The level sweep at tt on the extracted core (`make iip3-sweep`, two tones from -12 to +6 dBm a tone in 3 dB steps, reltol 1e-5)
-finds no two levels 6 dB apart at which both IM3 products rise 3 +- 0.3 dB a dB. They rise 3.2 to 3.7 dB a dB
-up to -3 dBm a tone and 4.3 to 6.6 dB a dB above, and the nearest pair, -9 and -3 dBm, reads 3.32 and 3.30 with
-the floor 32 dB or more under the products. The intercept read at each level falls from +33.1 dBm at -12 dBm a
-tone to +19.7 dBm at +6 dBm. The `iip3` bench runs that pair and prints the same refusal. The slopes of 2.2 to
-2.4 read earlier at reltol 1e-4 came from the simulator's step control, not from the circuit (note "IM3 slope of
-the intercept bench").
+taken. The level sweep at tt on the extracted core (`make iip3-sweep`, two tones from -12 to +6 dBm a tone in 3 dB
+steps, reltol 1e-5) finds no two levels 6 dB apart at which both IM3 products rise 3 +- 0.3 dB a dB. They rise 3.2
+to 3.7 dB a dB up to -3 dBm a tone and 4.3 to 6.6 dB a dB above, and the nearest pair, -9 and -3 dBm, reads 3.32
+and 3.30 with the floor 32 dB or more under the products. The intercept read at each level falls from +32.4 dBm at
+-12 dBm a tone to +19.7 dBm at +6 dBm. The `iip3` bench runs that pair and prints the same refusal. The slopes of
+2.2 to 2.4 read earlier at reltol 1e-4 came from the simulator's step control, not from the circuit (note "IM3
+slope of the intercept bench").
 
 The power-down current is averaged over 40 whole periods of the running clock; the comparison with the schematic
 was made with the earlier 15 to 20 ns window, which read high (`doc/notes/pdown-window.rst`).

@@ -89,14 +89,14 @@ the clock.
 | I-to-Q spacing at the switch gates | Tm/4 = 306.1 ps | 306.5 | 307.0 | 308.7 | ps | extracted, ring_tx |
 | gate rise and fall time at the switch gates | 10 to 90%, mean of the four gates | 62.9, 67.8 | 75.6, 74.4 | 109.1, 106.5 | ps | extracted, ring_tx |
 | switch on-resistance | one switch, gate at vdrv, 0 V across | 2.58 | 2.59 | 3.47 | ohm | extracted, model bench's block run |
-| TX-to-ANT IIP3 (stretch) | two tones at 189 and 190 fm/64, tt | | not taken | | dBm | extracted, iip3 |
+| TX-to-ANT IIP3 (stretch) | two tones at 189 and 190 fm/64, tt | | not taken | | dBm | extracted, iip3 and `make iip3-sweep` |
 
 The min and max columns are the least and greatest of the four corners; typ is tt. The gate edges are given as
 rise and fall at ff_hot, tt and ss_hot, and they differ by 7.8% at most (ff_hot). The mismatch minimum is sample 6
 of the ten at ff_hot (17.77 to 18.06 dB), the corner of the lowest isolation; the ten at tt read 18.97 to 19.44 dB.
-The power-down current is specified at ff_hot alone. The IIP3 stretch figure is not taken because the
-third-order products between -10 and -3 dBm a tone rise 2.18 and 2.44 dB a dB, outside the 3 +- 0.3 that an
-intercept needs; at -3 dBm a tone they are -67.4 and -66.1 dBc. The switch on-resistance is given here alone,
+The power-down current is specified at ff_hot alone. The IIP3 stretch figure is not taken because no two
+levels of the two-tone sweep hold the 3 +- 0.3 dB a dB that an intercept needs (Two-tone linearity). The switch
+on-resistance is given here alone,
 from the model bench's dc steps through one switch of each quad, and the other documents refer to this row.
 
 Loss and isolation across the band, from the model at tt with the extracted-core points of ring_tx:
@@ -191,6 +191,38 @@ The model gives the lines up to 10 GHz (its own record, `doc/model.md`). It has 
 none of the common-mode lines, and the table above replaces it where the two differ.
 
 ![lines at ANT and RX](datasheet_spectrum.png)
+
+### Two-tone linearity
+
+Two tones at 189 and 190 of fm/64 (2.4113 and 2.4241 GHz) were driven into TX at equal levels from -12 to +6 dBm a
+tone, and the IM3 products were read at bins 188 and 191 at ANT, on the extracted core at tt (`make
+iip3-sweep`, reltol 1e-5, 34.6 ns of settling ahead of a 64 Tm window). The floor is what the product bins hold
+with the upper tone alone at the same level. The slope of each product is taken from the level below.
+
+| tone level (dBm) | output tone (dBm) | IM3 188 (dBm) | IM3 191 (dBm) | floor 188, 191 (dBm) | slope 188, 191 (dB/dB) |
+|---|---|---|---|---|---|
+| -12 | -15.25 | -105.5 | -104.1 | -124.7, -132.5 | |
+| -9 | -12.25 | -94.5 | -93.5 | -126.5, -127.0 | 3.69, 3.53 |
+| -6 | -9.25 | -84.7 | -83.8 | -123.1, -126.6 | 3.24, 3.21 |
+| -3 | -6.25 | -74.5 | -73.7 | -113.4, -124.3 | 3.41, 3.38 |
+| 0 | -3.27 | -57.9 | -57.8 | -110.0, -123.5 | 5.53, 5.28 |
+| +3 | -0.44 | -38.2 | -38.2 | -104.9, -119.1 | 6.59, 6.53 |
+| +6 | +2.01 | -25.3 | -25.4 | -98.2, -115.0 | 4.28, 4.27 |
+
+No two levels 6 dB apart give both products a slope of 3 +- 0.3 with the products 20 dB or more above the floor,
+so no intercept is taken. The nearest pair is -9 and -3 dBm a tone, where the products rise 3.32 and 3.30 dB a
+dB, and the `iip3` bench of the sign-off runs that pair. The products rise faster than the cube of the drive at
+every level. From -3 to +3 dBm a tone they rise 5.3 to 6.6 dB a dB while the gain moves by under 0.2 dB, and at
+0 dBm a tone each TX leg already swings to -0.36 V. Read at each level, the intercept is +32.4 dBm at -12 dBm a
+tone, +31.6 dBm at -9 dBm, +31.3 dBm at -6 dBm, +27.3 dBm at 0 dBm and +19.7 dBm at +6 dBm, so every level reads
+above the +12 dBm of the stretch row, the last by 7.7 dB. At -12 dBm a tone the products moved by 1.0 and 1.7 dB
+from reltol 1e-5 to 1e-6 (`signoff sim corners/iip3_sweep.toml iip3_level --corner tt --samples 0 --at
+level_dbm=-12 --at sim_reltol=1e-6`), so the lowest level is the least certain.
+
+![output tone and IM3 against input level](datasheet_iip3.png)
+
+The dotted lines have slopes of 1 and 3 through the tones and the lower product at -9 dBm a tone, the lowest level
+whose products clear the floor by 20 dB. They are drawn for comparison and give no intercept.
 
 ### Wake-up sequence
 
