@@ -6,7 +6,8 @@ dipring iip3: TX to ANT third-order intercept from two tones at 189 and 190 of f
 .include $ROOT/benches/inc/circulator.inc
 .include $ROOT/benches/inc/held.inc
 
-* 0.4472 V a leg is 0 dBm a tone from 50 ohm
+* 0.4472 V a leg is 0 dBm a tone from 50 ohm. -9 and -3 dBm are the pair of the level sweep nearest a slope
+* of 3. reltol 1e-4 lifted the products by 8 to 10 dB at -12 dBm and by about 1 dB at -3 dBm.
 .param low_dbm=-9 high_dbm=-3 sim_reltol=1e-5 drive_high=0 lower_on=1
 .param low_decades={low_dbm/20} high_decades={high_dbm/20}
 .param aupper={0.4472*pwr(10, drive_high ? high_decades : low_decades)} alower={lower_on*aupper}
