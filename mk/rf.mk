@@ -1,6 +1,12 @@
 RF_CONFIG := corners/rf.toml
 RING_CONFIG := corners/rf_ring.toml
 CORE_RC := build/rc/rfcore.spice
+CORE_RC_WORST := build/rc/rfcore_worst.spice
+
+# Magic writes the kit's typical sheet and via resistances at every corner. The kit's high-resistance corner raises
+# Via1 to Via4 from 9 to 20 ohm a cut, the largest ratio of any layer, so ss_hot takes every wire resistor times 2.22,
+# which bounds the worst case from above.
+WORST_WIRE := 2.22
 
 .PHONY: rf-resistance
 
@@ -9,14 +15,21 @@ $(CORE_RC): $(CORE_GDS) spice/rfcore.spice $(NETLISTS) $(RF_CONFIG)
 	@mkdir -p $(@D)
 	signoff extract $(RF_CONFIG) rfcore -D rc_netlist= --to $(@D) $(JOBS) --out build/signoff/rf-extract
 
-# switch paths pin to pin, then the circulator on the capacitance-only and the RC netlist; a failure in one
-# still lets the others run, and fails the target at the end
-rf-resistance: build $(CORE_RC)
+$(CORE_RC_WORST): $(CORE_RC) layout/scale_wires.py
+	$(PYTHON) layout/scale_wires.py $< $@ $(WORST_WIRE)
+
+# switch paths pin to pin, then ring_tx on the RC netlist at ss_hot (worst-case wires) and ff_hot (typical wires),
+# both corners at once with two ngspice runs each; a failure in one still lets the others run, and fails the target
+rf-resistance: build $(CORE_RC) $(CORE_RC_WORST)
 	status=0; \
-	signoff sim $(RF_CONFIG) rf_path --corner ss_hot $(JOBS) --out build/signoff/rf-path || status=1; \
-	signoff sim $(SIGNOFF_CONFIG) ring_tx --corner ss_hot --samples 0 $(JOBS) --out build/signoff/rf-ring-c || status=1; \
-	signoff sim $(RING_CONFIG) ring_tx --corner ss_hot --samples 0 -D core_netlist=$(CORE_RC) $(JOBS) \
-		--out build/signoff/rf-ring-rc || status=1; \
+	signoff sim $(RF_CONFIG) rf_path --corner ss_hot -j 1 --out build/signoff/rf-path || status=1; \
+	signoff sim $(RING_CONFIG) ring_tx_runs --corner ss_hot --samples 0 -j 1 -D core_netlist=$(CORE_RC_WORST) \
+		--out build/signoff/rf-ring-ss-hot > build/signoff/rf-ring-ss-hot.log 2>&1 & slow=$$!; \
+	signoff sim $(RING_CONFIG) ring_tx_runs --corner ff_hot --samples 0 -j 1 -D core_netlist=$(CORE_RC) \
+		--out build/signoff/rf-ring-ff-hot > build/signoff/rf-ring-ff-hot.log 2>&1 & fast=$$!; \
+	wait $$slow || status=1; \
+	wait $$fast || status=1; \
+	cat build/signoff/rf-ring-ss-hot.log build/signoff/rf-ring-ff-hot.log; \
 	exit $$status
 
 CASES_CONFIG := corners/ring_cases.toml
