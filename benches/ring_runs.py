@@ -61,11 +61,13 @@ def run(folder, stem, name, lines):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="ring_runs.py")
-    parser.add_argument("deck")
+    parser = argparse.ArgumentParser(prog="ring_runs.py", usage="ring_runs.py [--jobs N] DECK MEASURE-ARGS...")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("deck")
     parser.add_argument("measure", nargs=argparse.REMAINDER)
     options = parser.parse_args(arguments)
+    if not options.measure:
+        raise SystemExit("ring_runs: no measurement given after the deck")
     if options.jobs < 1:
         raise SystemExit("ring_runs: --jobs must be at least 1")
     folder = Path(os.environ["SIGNOFF_DIR"])

@@ -65,8 +65,8 @@ proc draw_half {} {
 # switch quad: rows M1 M3 M2 M4 over M4 M2 M3 M1, drains (a side) outward, sources (b side) to the middle;
 # a_p stays on TopMetal2 and a_n on TopMetal1 up to its pin, so the two cross without a bridge
 set quad {
-    row 6.0 cell 13.78 half_x 6.22 tm1_x 6.07 tie 6.81 drain 13.0 band 8.0 strip 6.0
-    b_in 1.0 b_out 5.0 gate_in 0.6 right 31.0
+    row 9.0 cell 13.78 half_x 6.22 tm1_x 6.07 tie 6.84 drain 16.0 band 8.0 strip 6.0
+    b_in 1.0 b_out 8.0 gate_in 0.6 right 31.0
 }
 proc draw_quad {} {
     global quad switch
@@ -123,6 +123,10 @@ proc draw_quad {} {
     rect m6 $an1 -$drain $an2 $top
     rect m6 $an1 -$drain -$mid -$low
     rect via6 $an1 [expr {-$drain + 0.36}] $an2 $top
+    rect via6 $an2 [expr {$drain + 2.36}] $inner $top
+
+    # b_n source blocks of the two middle columns joined on TopMetal1
+    rect m6 -$mid [expr {-$row + 0.82}] $mid [expr {$row - 0.82}]
 
     # b buses on TopMetal2
     foreach s {1 -1} {
@@ -157,8 +161,9 @@ proc draw_quad {} {
 
     # substrate ties of the two rows joined at both ends
     set tie [expr {1.5 * $cell + $tie}]
-    rect m1 $tie -3.2 [expr {$tie + 0.72}] 3.2
-    rect m1 [expr {-$tie - 0.72}] -3.2 -$tie 3.2
+    set reach [expr {$row - 2.8}]
+    rect m1 $tie -$reach [expr {$tie + 0.72}] $reach
+    rect m1 [expr {-$tie - 0.72}] -$reach -$tie $reach
 
     # ports
     pin a_p m7 $an1 -$top [expr {$an1 + 2}] [expr {-$drain - 1.64}]
@@ -822,7 +827,7 @@ proc side {layer s d1 y1 d2 y2} {
 }
 
 # rfcore: drivers at the bottom, lattices ar and ta in the middle row, quads and lattices b and a on top
-set floor {quad_x 141.0 lattice 50.0 middle 130.7 upper 174.0}
+set floor {quad_x 141.0 lattice 50.0 middle 130.7 upper 177.0}
 proc draw_rfcore {drivers} {
     global floor quad centre
     dict with floor {}
@@ -849,10 +854,12 @@ proc draw_rfcore {drivers} {
     joint $yq $top {-6 -2} {2 6} m_p m_n
 
     # s2 and s1: quad b buses straight up to the top edge, the lattice lines joined under them
+    set b_in [dict get $quad b_in]
+    set b_out [dict get $quad b_out]
     foreach s {1 -1} p {s2_p s1_p} n {s2_n s1_n} {
-        side m7 $s 110 [expr {$yq + 1}] 102 $top
-        side m7 $s 110 [expr {$yq - 5}] 92 [expr {$yq - 1}]
-        side m7 $s 100 [expr {$yq - ($s > 0 ? 5 : 17.2)}] 92 $top
+        side m7 $s 110 [expr {$yq + $b_in}] 102 $top
+        side m7 $s 110 [expr {$yq - $b_out}] 92 [expr {$yq - $b_in}]
+        side m7 $s 100 [expr {$yq - ($s > 0 ? $b_out : 17.2)}] 92 $top
         pin $p m7 [expr {$xc - $s * 110}] [expr {$top - 2}] [expr {$xc - $s * 102}] $top
         pin $n m7 [expr {$xc - $s * 100}] [expr {$top - 2}] [expr {$xc - $s * 92}] $top
     }

@@ -92,3 +92,24 @@ def test_failed_simulation_fails(tree):
     decks = ring_runs.compose(deck)
     with pytest.raises(SystemExit, match="e2399"):
         ring_runs.run(tree, "ring_tx", "e2399", decks["e2399"])
+
+
+def test_measure_gets_the_words_after_the_deck(tree, monkeypatch):
+    deck = tree / "ring_tx.sp"
+    deck.write_text(DECK.format(extra=""))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tree))
+    calls = []
+    monkeypatch.setattr(ring_runs.subprocess, "run", lambda command, cwd: calls.append(command) or
+                        type("Done", (), {"returncode": 0})())
+    with pytest.raises(SystemExit) as stop:
+        ring_runs.main(["--jobs", "3", str(deck), "ring", "--drive", "tx"])
+    assert stop.value.code == 0
+    assert calls[0][1:] == ["-m", "measure", "ring", "--drive", "tx", "--dir", str(tree)]
+    assert all((tree / f"tx_c{phase}.dat").is_file() for phase in ("000", "120", "240", "180"))
+
+
+def test_no_measurement_fails(tree):
+    deck = tree / "ring_tx.sp"
+    deck.write_text(DECK.format(extra=""))
+    with pytest.raises(SystemExit, match="no measurement"):
+        ring_runs.main([str(deck)])
