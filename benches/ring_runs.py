@@ -15,9 +15,9 @@ import phases  # noqa: E402
 CENTRE_LOOP = "foreach th 000 120 240 180"
 EDGE_LOOP = "foreach edge 2399 2483"
 
-# longest first, so the two edge runs do not finish last
-RUNS = (("e2483", "", "2483"), ("e2399", "", "2399"), ("c000", "000", ""), ("c120", "120", ""),
-        ("c240", "240", ""), ("c180", "180", ""))
+# centre phases first, so that a slow machine still leaves the centre figures to measure with --centre-only
+RUNS = (("c000", "000", ""), ("c120", "120", ""), ("c240", "240", ""), ("c180", "180", ""), ("e2483", "", "2483"),
+        ("e2399", "", "2399"))
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*) = (\S+)\s*$|^\s*(ring_\w+: .*)$", re.M)
 
 

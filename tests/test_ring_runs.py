@@ -50,7 +50,7 @@ def test_each_run_keeps_one_phase_or_one_edge(tree):
     deck = tree / "ring_tx.sp"
     deck.write_text(DECK.format(extra=""))
     decks = ring_runs.compose(deck)
-    assert list(decks) == ["e2483", "e2399", "c000", "c120", "c240", "c180"]
+    assert list(decks) == ["c000", "c120", "c240", "c180", "e2483", "e2399"]
     loops = {name: [line.strip() for line in lines if line.strip().startswith("foreach")]
              for name, lines in decks.items()}
     assert loops["c120"] == ["foreach th 120", "foreach edge"]
