@@ -263,8 +263,12 @@ Review of the signed-off single-path macro
      - ``make coil-tolerance``, eight cases at ff_hot (``doc/notes/coil-tolerance.rst``).
    * - F4
      - The signed-off figures have no wiring resistance; ff_hot never ran on the resistance extraction.
-     - Open.
-     - Open: ``rf_path_resistance`` in ``signoff/pending``.
+     - ``make rf-resistance`` runs ``ring_tx`` on the resistance extraction at ss_hot, every wire resistor times
+       2.22 for the kit's high-resistance corner, and at ff_hot, as parallel runs, and ``ring_nodes`` locates the
+       rest of the loss in the lattice capacitors' wiring; the datasheet quotes both beside the capacitance-only
+       figures. Three redraws left every switch path over 0.5 ohm (0.576 to 0.629 ohm kept).
+     - ``make rf-resistance``, recorded in ``doc/notes/layout-rfcore.rst``; open: ``rf_path_resistance`` in
+       ``signoff/pending``.
    * - F5
      - The model's parameter files read Ib's fall edge as 765 ps at ss_cold and 539 ps at ss_hot.
      - Edges cut by the record's ends are dropped. The capacitance across a closed switch was also corrected.
@@ -294,5 +298,5 @@ Review of the signed-off single-path macro
      - ``model`` bench, ``switch_on_ohm``.
    * - F11
      - The core's DRC runs without density and antenna rules, and no document says so.
-     - Open.
-     - Open: ``drc_rule_note`` in ``signoff/pending``.
+     - The layout note states it, with the reason that signoff's report and help give.
+     - ``doc/notes/layout-rfcore.rst``, Design rule check.

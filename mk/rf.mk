@@ -18,11 +18,15 @@ $(CORE_RC): $(CORE_GDS) spice/rfcore.spice $(NETLISTS) $(RF_CONFIG)
 $(CORE_RC_WORST): $(CORE_RC) layout/scale_wires.py
 	$(PYTHON) layout/scale_wires.py $< $@ $(WORST_WIRE)
 
-# switch paths pin to pin, then ring_tx on the RC netlist at ss_hot (worst-case wires) and ff_hot (typical wires),
-# both corners at once with two ngspice runs each; a failure in one still lets the others run, and fails the target
+# switch paths pin to pin, ring-node pins on the RC and on Magic's capacitance-only netlist, then ring_tx on the RC
+# netlist at ss_hot (worst-case wires) and ff_hot (typical wires), both corners at once with two ngspice runs each;
+# a failure in one still lets the others run, and fails the target
 rf-resistance: build $(CORE_RC) $(CORE_RC_WORST)
 	status=0; \
 	signoff sim $(RF_CONFIG) rf_path --corner ss_hot -j 1 --out build/signoff/rf-path || status=1; \
+	signoff sim $(RF_CONFIG) ring_nodes --corner ss_hot -j 1 --out build/signoff/rf-nodes || status=1; \
+	signoff sim $(RF_CONFIG) ring_nodes --corner ss_hot -j 1 -D rc_netlist=$(CORE_MAGIC) --out build/signoff/rf-nodes-c \
+		|| status=1; \
 	signoff sim $(RING_CONFIG) ring_tx_runs --corner ss_hot --samples 0 -j 1 -D core_netlist=$(CORE_RC_WORST) \
 		--out build/signoff/rf-ring-ss-hot > build/signoff/rf-ring-ss-hot.log 2>&1 & slow=$$!; \
 	signoff sim $(RING_CONFIG) ring_tx_runs --corner ff_hot --samples 0 -j 1 -D core_netlist=$(CORE_RC) \
