@@ -1,63 +1,201 @@
 The drawn RF core
 =================
 
-``layout/rfcore.tcl`` draws ``rfcore`` (367.5 by 202.6 um, 74,466 um2) with the kit's Magic generators, and
+``layout/rfcore.tcl`` draws ``rfcore`` (367.5 by 208.6 um, 76,671 um2) with the kit's Magic generators, and
 ``signoff run signoff/rfcore.toml`` finds no DRC violation and an LVS match (96 devices and 20 ports). This note
 records what the capacitance extraction does not show and what the extraction costs.
+
+Design rule check
+-----------------
+
+The core's DRC runs the kit's KLayout deck without its density and antenna rules. signoff's report for rfcore
+(``build/signoff/rfcore/report.json``) notes that density rules run only on cells with ``density = true`` and that
+antenna rules are not run. ``signoff help drawn`` describes ``density = true`` as the mark of a finished tile and
+lists antennas among what the drawn-layout checks leave out. rfcore is a macro and not a finished tile, so neither
+rule set has been applied to it.
 
 Device count and simulation time
 --------------------------------
 
 Magic extracts 782 transistors, one a finger. ``layout/join_fingers.py`` joins them into the 63 of the schematic,
-keeping all 224 extracted capacitors. On the same machine and load, at tt, one ``ring_tx`` run (four centre
+keeping all 220 extracted capacitors. On the same machine and load, at tt, one ``ring_tx`` run (four centre
 phases and the two edges, before the edge leads were lengthened) took 257 s of ngspice analysis time on the
-extracted core against 254 s on the schematic, and one ``wakeup`` phase 197 to 199 s of CPU time against 197
-to 211 s. The extracted core therefore costs nothing measurable, well inside the 1.5 times that the CI budget
-allows.
+extracted core of an earlier layout against 254 s on the schematic, and one ``wakeup`` phase 197 to 199 s of CPU
+time against 197 to 211 s. The extracted core therefore costs nothing measurable, well inside the 1.5 times that
+the CI budget allows.
 
 Ring-node capacitance
 ---------------------
 
-Magic's capacitance to vss of each ring node, p and n legs, in fF: rx 37.7 and 46.0, tx 37.2 and 54.4, ant 26.4
-and 28.3, m 22.1 and 24.9, s1 20.2 and 19.3, s2 17.4 and 12.9. About 19 fF of the tx and rx figures is the quad's
-own drain blocks, and the rest is the TopMetal1 runs of a_n and the links to the middle row, which the lower
-series resistance needed. Every node but s1 and s2 is over the 20 fF budget of wiring a node, and tx and rx are unbalanced by up
-to 17 fF between their legs. The centre isolation on the extracted core lies between 0.23 dB below (tt, 20.19
-against 20.42 dB) and 0.82 dB above (ss_cold) the schematic's, and the worst, at ff_hot, is 0.17 dB lower (18.75
-against 18.92 dB), so the shunt capacitors of the cells were not retuned.
+Magic's capacitance of each ring node to vss, printed by ``python3 layout/net_caps.py build/extracted/rfcore.spice``
+with the node names after ``make extraction``:
+
+======  =========  =========  =====================
+node    p leg, fF  n leg, fF  previous core, fF
+======  =========  =========  =====================
+tx      36.6       57.9       37.2 and 54.4
+rx      37.7       49.8       37.7 and 46.0
+ant     26.6       28.9       26.4 and 28.3
+m       22.5       25.3       22.1 and 24.9
+s1      23.7       22.8       20.2 and 19.3
+s2      21.1       16.2       17.4 and 12.9
+======  =========  =========  =====================
+
+About 19 fF of the tx and rx figures is the quad's own drain blocks, and the rest is the TopMetal1 runs of a_n and
+the links to the middle row. The taller quad rows and the TopMetal2 strap over the a_n band added 3 to 4 fF to
+every tx, rx, s1 and s2 leg. Every node but s2_n is over the 20 fF budget of wiring a node, and tx and rx are
+unbalanced by up to 21 fF between their legs. Each quad also couples its a and b nets by 126 to 128 fF of wiring
+(the Metal3 combs and the plates over them), as on the previous core, in parallel with the open switches.
+
+The added capacitance costs nothing that the runs resolve. On the capacitance extraction of this core ``ring_tx``
+reads 3.68 dB loss and 21.62 dB centre isolation at ss_hot and 3.38 dB and 17.93 dB at ff_hot, and ``ring_rx``
+3.68 dB receive loss at ss_hot (``signoff sim signoff/dipring.toml ring_rx --corner ss_hot --samples 0 -j 1``),
+against 3.68 dB, 17.93 dB and 3.67 dB, the greatest losses and the lowest isolation over the corners on the
+previous core. The shunt capacitors of the cells were therefore not retuned.
 
 Gate routes
 -----------
 
 The I and Q driver chains are mirror images. The extracted gate nets, each the sum of Magic's capacitances on the
-net, are gi 185.74 fF and gq 185.23 fF (0.3% apart), gib 191.53 fF and gqb 191.25 fF (0.15%), against the 2%
-budget. The drivers of balanced edges (``drivers-balanced-edges.rst``) keep the chain's width, because the five PMOS
-fingers added to the last stage equal the five NMOS fingers taken from it.
+net (``layout/net_caps.py``, total), are gi 178.17 fF and gq 177.65 fF (0.29% apart), gib 183.99 fF and gqb
+183.73 fF (0.14%), against the 2% budget. The drivers of balanced edges (``drivers-balanced-edges.rst``) keep the
+chain's width, because the five PMOS fingers added to the last stage equal the five NMOS fingers taken from it.
 
-Wiring resistance
------------------
+Switch-path resistance
+----------------------
 
-The capacitance extraction that every bench simulates has no wire resistance, so ``make rf-resistance``
-extracts the core once more with Magic's resistance extraction (``corners/rf.toml``). Its ``rf_path`` bench
-holds each of the eight switch paths on through the core's own drivers at ss_hot and forces a few mV from the
-tx or rx pin to the s1 or s2 pin, on that netlist and on the schematic's quads. The difference is the wiring in
-series with each path: 0.60 to 0.68 ohm, against the budget of 0.5 ohm a path, on an on-resistance of 3.49 ohm.
-The n legs carry the most (0.68 ohm on the straight n paths), and the geometry alone accounts for 0.42 to
-0.46 ohm at the kit's typical via resistances.
+The capacitance extraction that every bench simulates has no wire resistance, so ``make rf-resistance`` extracts
+the core once more with Magic's resistance extraction (``corners/rf.toml``). Its ``rf_path`` bench holds each of
+the eight switch paths on through the core's own drivers at ss_hot and forces a few mV from the tx or rx pin to
+the s1 or s2 pin, on that netlist and on the schematic's quads. The difference is the wiring in series with the
+path, against the budget of 0.5 ohm a path, on an on-resistance of 3.49 ohm:
 
-One whole ``ring_tx`` at ss_hot on the resistance extraction read 4.11 dB loss, 22.75 dB centre isolation and
-38.3 and 38.8 dB at the band edges, against 3.63, 22.63, 53.6 and 47.8 dB on the capacitance extraction. The
-loss rises by 0.49 dB and stays under the 6.0 dB limit, the centre isolation does not fall, and the edges lose
-9 to 15 dB but stay 15 dB above the centre. Each centre run took about 13 minutes on the resistance
-extraction (about two hours for the bench), against about half a minute on the joined capacitance extraction,
-so the whole-circuit benches keep the capacitance extraction and this run is repeated whenever the layout
-changes. The missed resistance budget is listed in ``signoff/pending``.
+===========  =======  =======
+path         tx, ohm  rx, ohm
+===========  =======  =======
+straight p   0.588    0.591
+straight n   0.620    0.620
+cross p      0.626    0.629
+cross n      0.576    0.576
+===========  =======  =======
 
-The resistance extraction keeps one device a finger, so part of that difference is the finger model, not the
-wiring. ``ring_tx`` at ss_hot on Magic's capacitance extraction with one device a finger read 3.72 dB loss and
-22.88 dB centre isolation, against 3.63 and 22.63 dB with the fingers joined. Against that run the wiring alone
-costs 0.40 dB of loss and 0.13 dB of isolation. The redraw cut the switch-path wiring from 0.98 to 0.68 ohm but
-the loss that the wiring costs rose from 0.21 to 0.40 dB, so resistance outside the eight switch paths (the
-lattice capacitors' runs or the gate routes), which ``rf_path`` does not see, carries part of it; it has not
-been located. Magic extracts its typical sheet and via resistances at every corner, so ss_hot's worst-case
-resistance does not reach the wires, and the figures above are typical wiring at a slow, hot device corner.
+Every path is still over the budget. Three redraws were measured, each by ``rf_path`` on its own resistance
+extraction:
+
+=============================================================================  ==============
+layout                                                                         paths, ohm
+=============================================================================  ==============
+previous core                                                                  0.605 to 0.682
+1: rows 9 um from the quad's centre line, so that the source buses grow from   0.576 to 0.629
+4 to 7 um of TopMetal2; a TopMetal2 strap over the a_n band; the b_n source
+blocks of the middle columns joined on TopMetal1
+2: Via2 on one half of each stripe under Metal3 plates, in place of the        0.643 to 0.689
+Metal3 combs; rows 12 um from the centre line
+3: combs restored; rows 12 um; 8 um a strips; s risers 10 um wide with          0.567 to 0.621
+TopMetal1 under them where the lattice links leave room
+=============================================================================  ==============
+
+The core keeps the first redraw. The third reads 0.008 ohm less on the worst path but puts 6 to 10 fF more on
+tx_n, rx_n, s1 and s2. The second read higher because Via2 on half a stripe has half the cuts, while a
+full-length Via2 under a Metal3 tooth also reaches the Via3 band at the tooth's end.
+
+The floor lies in the stripes. Each source or drain stripe of a switch has 14 diffusion contacts and 11 Via1 cuts
+from the kit's generator and 11 Via2 cuts of the quad, 2.85 ohm at the kit's typical values (17 ohm a contact,
+9 ohm a via cut). The 24 stripes on each side of a switch make that 0.12 ohm, so 0.24 ohm of each path lies below
+Metal3 before any run is counted, and Magic's network puts 3.41 ohm on each stripe (0.28 ohm a path). The
+remaining 0.30 to 0.35 ohm is spread over the source buses and their TopVia2 cuts, the s risers, the drain bands
+and strips, the Metal3 to Metal5 plates with their vias, and the 13 um from each tx and rx pin at the core's edge
+to its strip, none of them over about 0.06 ohm. The floor is fixed by the schematic's 48 fingers of 5 um and the
+kit's cut sizes, so meeting the budget would take the part above Metal3 under 0.22 ohm, about a third off every
+piece at once.
+
+In the real-number model at tt (``tests/cases/model_tt.params``, each ``switch_scale`` set to 2.59 / (2.59 + R),
+four carrier phases through ``model.records.centre``), 0.576 to 0.629 ohm in series with every switch raises the
+loss by 0.057 to 0.062 dB against 3.294 dB, and 0.68 ohm by 0.067 dB. The part of the budget that is missed is
+therefore worth about 0.01 dB of loss.
+
+Ring-node wiring
+----------------
+
+Most of the rest of the added loss lies in the wiring between each ring-node pin and its lattice capacitors. The
+``ring_nodes`` bench holds all eight switches off, drives one pin at a time at 2.45 GHz with every other pin at ac
+ground, and prints the real and imaginary parts of the pin's admittance. It runs on the resistance extraction
+(``signoff sim corners/rf.toml ring_nodes --corner ss_hot -j 1 --out build/signoff/rf-nodes``) and on Magic's
+capacitance extraction with one device a finger (the same command with ``-D
+rc_netlist=build/extracted/rfcore.spice``), so that the difference of the conductances is the wiring's. Both runs
+are part of ``make rf-resistance``. The wiring's resistance in series with each pin's capacitance, R = dG / (2 pi f
+C)^2, follows:
+
+====  ============  =====  ======  ============  =====  ======
+node  p leg dG, uS  C, pF  R, ohm  n leg dG, uS  C, pF  R, ohm
+====  ============  =====  ======  ============  =====  ======
+tx    499           1.63   0.79    755           1.65   1.17
+rx    520           1.63   0.82    694           1.64   1.08
+ant   1139          1.93   1.29    868           1.93   0.98
+m     680           1.93   0.77    1022          1.93   1.16
+s1    691           1.61   1.13    469           1.61   0.77
+s2    676           1.61   1.10    439           1.60   0.72
+====  ============  =====  ======  ============  =====  ======
+
+Every node sees 0.7 to 1.3 ohm in series with about 1.6 to 1.9 pF of lattice and switch capacitance, more than each
+switch path has. The n legs of tx and rx reach their middle-row lattices over about 27 squares of TopMetal1 (a 6 um
+strip down from the quad and a 4.9 um link along the row), because they cross the p legs on TopMetal2; s1_p and s2_p
+join their lattice lines on TopMetal1 links, and the ant and m joints carry six capacitors each through the centre
+risers. At the node amplitudes of ``ring_tx`` on the capacitance extraction at ss_hot (0.13 V a leg at tx, 0.15 V at
+ant, 0.015 V at rx), and with m, s1 and s2 taken at 0.14 V, the 8.5 mS of added conductance dissipates about 7% of
+the available TX power, about 0.3 dB of loss at typical wiring. This is an estimate and not a run. A strap of
+TopMetal2 over the n legs' TopMetal1 runs wherever the p strips leave room is the fix that it points to.
+
+The gate drive is slowed as well. On the resistance extraction the mean gate edges at the driver outputs are
+113.3 and 112.6 ps at ff_hot, against 62.4 and 67.1 ps on the capacitance extraction. In the model at tt, gate
+edges twice as slow raise the loss by 0.034 dB and the centre isolation by 1.1 dB, so the slower gates cost little
+of the loss.
+
+Runs on the resistance extraction
+---------------------------------
+
+Magic applies the kit's typical sheet and via resistances at every corner. The kit's Magic extraction rules give a
+high-resistance corner as well (``ihp-sg13g2-extract.tech``, variants ``hrhc`` and ``hrlc``): 1.17 to 1.36 times
+the typical metals, 1.29 times the contacts, 1.82 and 2.0 times the top vias and 2.22 times Via1 to Via4 (20
+against 9 ohm a cut). The netlist carries no layer for each resistor, so ``make rf-resistance`` multiplies every
+wire resistor by 2.22 for ss_hot (``layout/scale_wires.py``), which bounds the worst case from above, and keeps
+the typical values for ff_hot. On the scaled netlist ``rf_path`` reads 1.28 to 1.40 ohm a path (``signoff sim
+corners/rf.toml rf_path --corner ss_hot -j 1 -D rc_netlist=build/rc/rfcore_worst.spice``).
+
+``ring_tx`` on the resistance extraction ran as separate ngspice processes, one a carrier phase, through
+``benches/ring_runs.py`` (``signoff sim corners/rf_ring.toml ring_tx_runs --corner ss_hot --samples 0 -j 1 -D
+core_netlist=build/rc/rfcore_worst.spice --out build/signoff/rf-ring-ss-hot``, and the same at ff_hot with
+``build/rc/rfcore.spice``), and ``python3 -m measure ring --drive tx --centre-only --dir FOLDER`` measured the four
+centre phases. The runner's figures equal those of the plain ``ring_tx`` bench: at tt on the capacitance extraction
+all 56 figures agree to the last printed digit. The capacitance-extraction runs are ``signoff sim
+signoff/dipring.toml ring_tx --corner ss_hot --samples 0 -j 1 --out build/signoff/c-ring-ss-hot`` and the same at
+ff_hot. In the table the isolation is at the centre, the edges are the two band-edge tones, and the gate edges are
+the mean rise and fall at the driver outputs.
+
+=================================  ========  =============  ============  ======================  =========
+extraction, corner                 loss, dB  isolation, dB  edges, dB     gate edges, ps          power, mW
+=================================  ========  =============  ============  ======================  =========
+capacitance, ss_hot                3.68      21.62          43.34, 38.67  108.1, 105.3            6.04
+resistance, wires x 2.22, ss_hot   4.61      24.71          not run       225 to 237, 203 to 205  6.99
+capacitance, ff_hot                3.38      17.93          25.01, 24.91  62.4, 67.1              10.50
+resistance, typical wires, ff_hot  3.92      18.45          not run       113.3, 112.6            12.17
+=================================  ========  =============  ============  ======================  =========
+
+On the resistance extraction the centre loss rises by 0.92 dB at ss_hot, with every wire at 2.22 times typical,
+and by 0.54 dB at ff_hot at typical wiring, and the centre isolation rises by 3.1 and 0.5 dB. Both rows hold, by
+1.39 dB of loss at ss_hot and 3.45 dB of isolation at ff_hot. Of the 0.54 dB at ff_hot, the model puts about
+0.06 dB on the switch paths and 0.03 dB on the slower gates, and the ring-node estimate above about 0.3 dB; the
+rest, about 0.15 dB, is not located. On the previous core one device a finger in place of the joined fingers
+added 0.09 dB at ss_hot by itself, and that part is the finger model and not the wiring. At ss_hot
+``ring_tx``'s 10 to 90% measure did not find one of the four gate edges (gib), and the other three rise in 225 to
+237 ps and fall in 203 to 205 ps, about twice the capacitance extraction's. The supply power rises by 16% at both
+corners.
+
+The band edges were not run on the resistance extraction. A centre run took about 20 to 22 CPU minutes at ss_hot and
+29 to 39 at ff_hot (125 CPU minutes for the four at ff_hot, from the runner's child times), against about half a
+minute on the joined capacitance extraction. The band-edge windows of 57.6 and 73.6 ns take 2.3 and 2.9 times a
+centre run, about two more hours of wall time on the shared machine after the centres, which did not fit, so the two
+edge runs of each corner were stopped as they started. ``ring_tx_runs`` therefore reports its command as failed, and
+the centre figures come from ``measure ring --centre-only`` on the same folders. On the previous core the edges lost
+9 to 15 dB on the resistance extraction at ss_hot and stayed above 38 dB. At ff_hot, where the capacitance
+extraction reads 25.0 and 24.9 dB at the edges, they are not known on the resistance extraction.

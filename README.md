@@ -76,11 +76,11 @@ was not repeated on the present core.
 | wake-up at tt (`signoff sim ... wakeup --corner tt`) | 65.35 ns | 65.34 ns |
 
 Ten mismatch samples of `ring_tx` at ff_hot, the corner of the lowest centre isolation, gave 17.77 to 18.06 dB
-on the extracted core (`make ring-mismatch-fast`). The benches simulate the capacitance extraction. On the
-previous core, Magic's resistance extraction put 0.60 to 0.68 ohm of wiring in series with each switch path,
-over the 0.5 ohm budget, and `ring_tx` at ss_hot on that netlist read 4.11 dB loss, 22.75 dB centre isolation and
-38.3 dB at the lower edge (`make rf-resistance`). The switch paths were not redrawn since, and the run was not
-repeated on the present core.
+on the extracted core (`make ring-mismatch-fast`). The benches simulate the capacitance extraction. Magic's
+resistance extraction puts 0.576 to 0.629 ohm of wiring in series with each switch path, over the 0.5 ohm budget
+after three redraws, and `ring_tx` on that netlist reads 4.61 dB loss and 24.71 dB centre isolation at ss_hot with
+every wire resistor times 2.22, and 3.92 dB and 18.45 dB at ff_hot, centre phases only (`make
+rf-resistance`, `doc/notes/layout-rfcore.rst`).
 
 The fourth carrier phase moved the worst case by at most 0.010 dB of loss (ss_hot) and 0.12 dB of isolation
 (ss_cold), with residuals up to 2.8% of |A| + |B| at RX against the 10% limit. The IIP3 stretch figure is not
@@ -228,6 +228,8 @@ into the 25 ohm that the legs' terminations present to it.
 | `clockchain` | receiver, divider and the core's drivers into both quads, ring nodes terminated | gate crossing skews, `spread_ps`, overlaps, duty cycles, supply power |
 | `seq_reset` | the Icarus reset test of the sequencer | `unknown_outputs` |
 | `rf_path` | each switch path of the core held on at ss_hot, on Magic's resistance extraction and on the schematic | wiring resistance of each path |
+| `ring_nodes` | each ring-node pin of the core driven alone at 2.45 GHz with the switches off | the pin's conductance and capacitance |
+| `ring_tx_runs` | `ring_tx` as six ngspice runs, one a carrier phase or band edge, measured together (`corners/rf_ring.toml`) | as `ring_tx`, with the CPU time of each run |
 | `model` | the model's block runs (held core, clock chain, one coil pair), the model at four carrier phases, and the transistor centre of `ring_tx` | `il_error_db`, both losses and isolations, switch on-resistance, gate duty and I-to-Q spacing |
 | `seq_bench` | the sequencer's RTL around three instances of the circulator model in Verilator, four wake-ups and clears | `failures`, `settle_ns`, `ready_ns` |
 | `seq_flow` | the sequencer through the kit's stock OpenROAD flow, routed, timed at slow and fast with a 5% derate | `setup_slack_ns`, `hold_slack_ns`, `violations` |
@@ -264,7 +266,7 @@ Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Python 3 and t
 | `make clock-mismatch`, `clock-mismatch-slow`, `clock-mismatch-fast` | 200 mismatch samples of the clock chain at tt, ss_cold and ff_hot |
 | `make ring-mismatch-fast` | ten mismatch samples of `ring_tx` at ff_hot |
 | `make crossed` | every block's shortest bench at the crossed corners of `corners/crossed.toml`, and the clock chain with split supplies |
-| `make rf-resistance` | Magic's resistance extraction of the core, `rf_path`, and `ring_tx` at ss_hot on that netlist |
+| `make rf-resistance` | Magic's resistance extraction of the core, `rf_path`, `ring_nodes` on it and on the capacitance extraction, and `ring_tx` on it at ss_hot (wires times 2.22) and ff_hot, as parallel runs |
 | `make match-trade` | the model's sweep of return loss and isolation over the cells' capacitors and windings at tt and ff_hot |
 | `make match-ends` | `ring_tx` and `ring_rx` at tt and ff_hot at both ends of that trade, one of them drawn in a copy of the tree |
 | `make source-mismatch` | `ring_tx` at tt from a TX source reflecting 0.3 at 0 and 180 degrees (`corners/ring_cases.toml`) |

@@ -216,12 +216,27 @@ as 1 ns clear drv_en and ready together.
 
 ![rfcore layout](rfcore_layout.png)
 
-The drawn core `rfcore`, 367.5 by 202.6 um, holds the two switch quads in common centroid, the four drivers
-as mirror images with the header, and the capacitors of all four lattice cells. The coils are placed outside it,
-and every ring node is a pin on TopMetal2 at the core's edge. Wiring adds 0.60 to 0.68 ohm in series with each
-switch path (Magic's resistance extraction, `make rf-resistance`), over the 0.5 ohm budget. On the previous core,
-with the same switch paths, `ring_tx` at ss_hot on that extraction read 4.11 dB loss and 22.75 dB centre
-isolation, inside the limits; every figure above simulates the capacitance extraction.
+The drawn core `rfcore`, 367.5 by 208.6 um, holds the two switch quads in common centroid, the four drivers as
+mirror images with the header, and the capacitors of all four lattice cells. The coils are placed outside it, and
+every ring node is a pin on TopMetal2 at the core's edge. Wiring adds 0.576 to 0.629 ohm in series with each
+switch path (Magic's resistance extraction at typical sheet and via resistances, `make rf-resistance`), over the
+0.5 ohm budget, and 0.7 to 1.3 ohm in series with the lattice capacitors of each ring node
+(`doc/notes/layout-rfcore.rst`). Every figure above simulates the capacitance extraction, in the CI run of the
+previous core; on this core `ring_tx` reads the same greatest loss (3.68 dB) and lowest centre isolation (17.93
+dB) as that run. The table sets `ring_tx` on the resistance extraction beside it, centre phases only. At ss_hot
+every wire resistor is multiplied by 2.22, the largest ratio of the kit's high-resistance corner to its typical
+values, which bounds the worst case from above.
+
+| extraction | corner | loss (dB) | centre isolation (dB) | run |
+|---|---|---|---|---|
+| capacitance, as signed off | ss_hot | 3.68 | 21.62 | `signoff sim signoff/dipring.toml ring_tx --corner ss_hot --samples 0 -j 1` |
+| resistance, wires x 2.22 | ss_hot | 4.61 | 24.71 | `make rf-resistance` (`ring_tx_runs`, `corners/rf_ring.toml`) |
+| capacitance, as signed off | ff_hot | 3.38 | 17.93 | `signoff sim signoff/dipring.toml ring_tx --corner ff_hot --samples 0 -j 1` |
+| resistance, typical wires | ff_hot | 3.92 | 18.45 | `make rf-resistance` (`ring_tx_runs`, `corners/rf_ring.toml`) |
+
+Loss and centre isolation hold their rows on the resistance extraction. Its band-edge runs were not made, because
+each takes 2.3 to 2.9 times a centre run of 20 to 39 CPU minutes; on the capacitance extraction the edges read
+25.0 and 24.9 dB at ff_hot.
 
 ### Coils
 
