@@ -123,6 +123,8 @@ proc draw_quad {} {
     rect m6 $an1 -$drain $an2 $top
     rect m6 $an1 -$drain -$mid -$low
     rect via6 $an1 [expr {-$drain + 0.36}] $an2 $top
+
+    # TopMetal2 over the a_n band, 2.36 um above the a_p strip
     rect via6 $an2 [expr {$drain + 2.36}] $inner $top
 
     # b_n source blocks of the two middle columns joined on TopMetal1
