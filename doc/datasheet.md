@@ -222,10 +222,10 @@ every ring node is a pin on TopMetal2 at the core's edge. Wiring adds 0.576 to 0
 switch path (Magic's resistance extraction at typical sheet and via resistances, `make rf-resistance`), over the
 0.5 ohm budget, and 0.7 to 1.3 ohm in series with the lattice capacitors of each ring node
 (`doc/notes/layout-rfcore.rst`). Every figure above simulates the capacitance extraction, in the CI run of the
-previous core; on this core `ring_tx` reads the same greatest loss (3.68 dB) and lowest centre isolation (17.93
-dB) as that run. The table sets `ring_tx` on the resistance extraction beside it, centre phases only. At ss_hot
-every wire resistor is multiplied by 2.22, the largest ratio of the kit's high-resistance corner to its typical
-values, which bounds the worst case from above.
+previous core; on this core `ring_tx` reads 3.68 dB loss at ss_hot and 17.93 dB centre isolation at ff_hot, the
+same as that run's greatest loss and lowest isolation. The table sets `ring_tx` on the resistance extraction
+beside it, centre phases only. At ss_hot every wire resistor is multiplied by 2.22, the largest ratio of the
+kit's high-resistance corner to its typical values, which bounds the worst case from above.
 
 | extraction | corner | loss (dB) | centre isolation (dB) | run |
 |---|---|---|---|---|
