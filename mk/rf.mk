@@ -18,22 +18,34 @@ $(CORE_RC): $(CORE_GDS) spice/rfcore.spice $(NETLISTS) $(RF_CONFIG)
 $(CORE_RC_WORST): $(CORE_RC) layout/scale_wires.py
 	$(PYTHON) layout/scale_wires.py $< $@ $(WORST_WIRE)
 
-# switch paths pin to pin, ring-node pins on the RC and on Magic's capacitance-only netlist, then ring_tx on the RC
-# netlist at ss_hot (worst-case wires) and ff_hot (typical wires), both corners at once with two ngspice runs each;
-# a failure in one still lets the others run, and fails the target
+# switch paths pin to pin, ring-node pins on the RC and on Magic's capacitance-only netlist, then ring_tx's centre
+# phases on the RC netlist at ss_hot (worst-case wires) and ff_hot (typical wires), both corners at once; a failure
+# in one still lets the others run, and fails the target
 rf-resistance: build $(CORE_RC) $(CORE_RC_WORST)
 	status=0; \
 	signoff sim $(RF_CONFIG) rf_path --corner ss_hot -j 1 --out build/signoff/rf-path || status=1; \
 	signoff sim $(RF_CONFIG) ring_nodes --corner ss_hot -j 1 --out build/signoff/rf-nodes || status=1; \
 	signoff sim $(RF_CONFIG) ring_nodes --corner ss_hot -j 1 -D rc_netlist=$(CORE_MAGIC) --out build/signoff/rf-nodes-c \
 		|| status=1; \
-	signoff sim $(RING_CONFIG) ring_tx_runs --corner ss_hot --samples 0 -j 1 -D core_netlist=$(CORE_RC_WORST) \
-		--out build/signoff/rf-ring-ss-hot > build/signoff/rf-ring-ss-hot.log 2>&1 & slow=$$!; \
-	signoff sim $(RING_CONFIG) ring_tx_runs --corner ff_hot --samples 0 -j 1 -D core_netlist=$(CORE_RC) \
-		--out build/signoff/rf-ring-ff-hot > build/signoff/rf-ring-ff-hot.log 2>&1 & fast=$$!; \
+	$(MAKE) --no-print-directory rf-ring RF_BENCH=ring_tx_centre RF_AT="--at edges=0" || status=1; \
+	exit $$status
+
+# the whole ring_tx, band edges included, on the RC netlist at both corners; about six times the centre's run
+rf-resistance-edges: build $(CORE_RC) $(CORE_RC_WORST)
+	$(MAKE) --no-print-directory rf-ring RF_BENCH=ring_tx RF_AT=
+
+RF_BENCH ?= ring_tx
+RF_AT ?=
+.PHONY: rf-ring rf-resistance-edges
+rf-ring:
+	status=0; \
+	signoff sim $(RING_CONFIG) $(RF_BENCH) --corner ss_hot --samples 0 -j 1 $(RF_AT) -D core_netlist=$(CORE_RC_WORST) \
+		--out build/signoff/rf-$(RF_BENCH)-ss-hot > build/signoff/rf-$(RF_BENCH)-ss-hot.log 2>&1 & slow=$$!; \
+	signoff sim $(RING_CONFIG) $(RF_BENCH) --corner ff_hot --samples 0 -j 1 $(RF_AT) -D core_netlist=$(CORE_RC) \
+		--out build/signoff/rf-$(RF_BENCH)-ff-hot > build/signoff/rf-$(RF_BENCH)-ff-hot.log 2>&1 & fast=$$!; \
 	wait $$slow || status=1; \
 	wait $$fast || status=1; \
-	cat build/signoff/rf-ring-ss-hot.log build/signoff/rf-ring-ff-hot.log; \
+	cat build/signoff/rf-$(RF_BENCH)-ss-hot.log build/signoff/rf-$(RF_BENCH)-ff-hot.log; \
 	exit $$status
 
 CASES_CONFIG := corners/ring_cases.toml
