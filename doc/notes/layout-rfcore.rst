@@ -48,10 +48,11 @@ unbalanced by up to 21 fF between their legs. Each quad also couples its a and b
 (the Metal3 combs and the plates over them), as on the previous core, in parallel with the open switches.
 
 The added capacitance costs nothing that the runs resolve. On the capacitance extraction of this core ``ring_tx``
-reads 3.68 dB loss and 21.62 dB centre isolation at ss_hot and 3.38 dB and 17.93 dB at ff_hot, and ``ring_rx``
-3.68 dB receive loss at ss_hot (``signoff sim signoff/dipring.toml ring_rx --corner ss_hot --samples 0 -j 1``),
-against 3.68 dB, 17.93 dB and 3.67 dB, the greatest losses and the lowest isolation over the corners on the
-previous core. The shunt capacitors of the cells were therefore not retuned.
+reads 3.68 dB loss and 21.62 dB centre isolation at ss_hot and 3.38 dB and 17.93 dB at ff_hot, and 3.35 and 3.60 dB
+with 19.21 and 21.43 dB at tt and ss_cold (``signoff sim signoff/dipring.toml ring_tx --corner tt,ss_cold --samples
+0 -j 2``); ``ring_rx`` reads 3.68 dB receive loss at ss_hot (``signoff sim signoff/dipring.toml ring_rx --corner
+ss_hot --samples 0 -j 1``). The greatest losses and the lowest isolation over the corners on the previous core were
+3.68 dB, 3.67 dB and 17.93 dB. The shunt capacitors of the cells were therefore not retuned.
 
 Gate routes
 -----------
