@@ -183,7 +183,7 @@ where the ring nodes run. The lattice capacitors fill the rows between and below
 in two with its plates swapped. The I and Q driver chains below are mirror images about the core's centre line,
 so the extracted gate routes of I and Q differ by 0.3% in capacitance, and the header's 15 pF sits under them.
 
-Magic extracts every gate finger as a device of its own (758 in the core). `layout/join_fingers.py` joins each
+Magic extracts every gate finger as a device of its own (782 in the core). `layout/join_fingers.py` joins each
 transistor's parallel fingers into one instance with their finger count and summed junction areas and keeps
 every extracted capacitor, which gives the 63 transistors of the schematic. `signoff/rfcore.toml` checks DRC,
 LVS, that joined netlist against the schematic and Magic's capacitance, and the core's power-down current, and
@@ -243,7 +243,7 @@ into the 25 ohm that the legs' terminations present to it.
 | `seq_reset` | the Icarus reset test of the sequencer | `unknown_outputs` |
 | `rf_path` | each switch path of the core held on at ss_hot, on Magic's resistance extraction and on the schematic | wiring resistance of each path |
 | `ring_nodes` | each ring-node pin of the core driven alone at 2.45 GHz with the switches off | the pin's conductance and capacitance |
-| `ring_tx_runs` | `ring_tx` as six ngspice runs, one a carrier phase or band edge, measured together (`corners/rf_ring.toml`) | as `ring_tx`, with the CPU time of each run |
+| `ring_tx_centre` | `ring_tx`'s run ending after the fourth centre phase (`corners/rf_ring.toml`, on the resistance extraction) | as `ring_tx` at the centre |
 | `model` | the model's block runs (held core, clock chain, one coil pair), the model at four carrier phases, and the transistor centre of `ring_tx` | `il_error_db`, both losses and isolations, switch on-resistance, gate duty and I-to-Q spacing |
 | `seq_bench` | the sequencer's RTL around three instances of the circulator model in Verilator, four wake-ups and clears | `failures`, `settle_ns`, `ready_ns` |
 | `seq_flow` | the sequencer through the kit's stock OpenROAD flow, routed, timed at slow and fast with a 5% derate | `setup_slack_ns`, `hold_slack_ns`, `violations` |
@@ -280,7 +280,8 @@ Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Python 3 and t
 | `make clock-mismatch`, `clock-mismatch-slow`, `clock-mismatch-fast` | 200 mismatch samples of the clock chain at tt, ss_cold and ff_hot |
 | `make ring-mismatch-fast` | ten mismatch samples of `ring_tx` at ff_hot |
 | `make crossed` | every block's shortest bench at the crossed corners of `corners/crossed.toml`, and the clock chain with split supplies |
-| `make rf-resistance` | Magic's resistance extraction of the core, `rf_path`, `ring_nodes` on it and on the capacitance extraction, and `ring_tx` on it at ss_hot (wires times 2.22) and ff_hot, as parallel runs |
+| `make rf-resistance` | Magic's resistance extraction of the core, `rf_path`, `ring_nodes` on it and on the capacitance extraction, and `ring_tx`'s centre phases on it at ss_hot (wires times 2.22) and ff_hot |
+| `make rf-resistance-edges` | the whole `ring_tx` on the resistance extraction at the same two corners, band edges included |
 | `make match-trade` | the model's sweep of return loss and isolation over the cells' capacitors and windings at tt and ff_hot |
 | `make match-ends` | `ring_tx` and `ring_rx` at tt and ff_hot at both ends of that trade, one of them drawn in a copy of the tree |
 | `make source-mismatch` | `ring_tx` at tt from a TX source reflecting 0.3 at 0 and 180 degrees (`corners/ring_cases.toml`) |
