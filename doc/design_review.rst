@@ -263,8 +263,8 @@ Review of the signed-off single-path macro
      - ``make coil-tolerance``, eight cases at ff_hot (``doc/notes/coil-tolerance.rst``).
    * - F4
      - The signed-off figures have no wiring resistance; ff_hot never ran on the resistance extraction.
-     - ``make rf-resistance`` runs ``ring_tx`` on the resistance extraction at ss_hot, every wire resistor times
-       2.22 for the kit's high-resistance corner, and at ff_hot, as parallel runs, and ``ring_nodes`` locates the
+     - ``make rf-resistance`` runs ``ring_tx``'s centre on the resistance extraction at ss_hot, every wire resistor
+       times 2.22 for the kit's high-resistance corner, and at ff_hot, and ``ring_nodes`` locates the
        rest of the loss in the lattice capacitors' wiring; the datasheet quotes both beside the capacitance-only
        figures. Three redraws left every switch path over 0.5 ohm (0.576 to 0.629 ohm kept).
      - ``make rf-resistance``, recorded in ``doc/notes/layout-rfcore.rst``; open: ``rf_path_resistance`` in
@@ -300,6 +300,25 @@ Review of the signed-off single-path macro
      - The core's DRC runs without density and antenna rules, and no document says so.
      - The layout note states it, with the reason that signoff's report and help give.
      - ``doc/notes/layout-rfcore.rst``, Design rule check.
+
+Review of the dual-path plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 38
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - CI took 315 CPU minutes on the slower machine seen, 158 minutes on 2 cores against CI's 120, before the
+       dual-path variant adds its own configuration.
+     - ``ring_tx`` and ``ring_rx`` run all their windows in one stepped transient, and the ``wakeup`` phases end at
+       90 ns; on the same netlist they agree with the separate runs within 0.005 dB and 0 ns (note "CI time").
+       G1_RESULT
+     - ``time bash .ci/run`` on clean clones of the tree before and after, on one machine in one session.
 
 Review after the port-match and driver work
 -------------------------------------------

@@ -32,15 +32,15 @@ not among them. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_ho
 | TX-to-ANT loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.35 dB | 3.68 dB | ss_hot |
 | TX-to-RX isolation, 2.3990 / 2.450 / 2.4827 GHz | >= 15 dB | 30.5 / 19.2 / 29.8 dB | 17.9 dB (2.450 GHz) | ff_hot |
 | TX-to-RX isolation with mismatch, 10 samples | >= 15 dB | | 18.97 dB | tt sample 5 |
-| ANT-to-RX loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.35 dB | 3.67 dB | ss_hot |
+| ANT-to-RX loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.35 dB | 3.68 dB | ss_hot |
 | wake-up, en to settled loss and isolation and ready | <= 150 ns | 65.3 ns | 69.3 ns | ss_cold |
 | power-down current, equal and split supplies | <= 4 uA | | 1.08 uA | ff_hot |
-| active power from vdd and vdrv | <= 20 mW | 8.00 mW | | |
-| ANT spur from 20 mVpp at fm/64 on vdrv, worst phase | <= -35 dBc | -63.7 dBc | -51.4 dBc | ss_cold |
+| active power from vdd and vdrv | <= 20 mW | 7.97 mW | | |
+| ANT spur from 20 mVpp at fm/64 on vdrv, worst phase | <= -35 dBc | -63.4 dBc | -51.4 dBc | ss_cold |
 | clock receiver start-up to full swing and 45 to 55% duty | <= 60 ns | 11.0 ns | 15.3 ns | ss_hot |
 | phase margin of the receiver's self-bias loop | >= 45 deg | 113.1 deg | 108.8 deg | ff_hot |
 | TX-to-ANT IIP3, two tones (stretch) | >= +12 dBm | not taken | | |
-| TX-to-ANT loss, real-number model against the transistors | <= 0.5 dB | 0.056 dB | 0.086 dB | ff_hot |
+| TX-to-ANT loss, real-number model against the transistors | <= 0.5 dB | 0.055 dB | 0.084 dB | ff_hot |
 | sequencer bench around the model, failures | 0 | 0 | | Verilator |
 | sequencer reset test, unknown outputs | 0 | 0 | | Icarus |
 | sequencer setup slack, slow and fast, 5% derate | >= 0 ns | | 0.108 ns | slow |
@@ -54,12 +54,12 @@ The same run prints the figures that no row of the specification holds. The TX p
 | figure | tt | worst | where |
 |---|---|---|---|
 | TX return loss at 2.45 GHz, worst carrier phase | 5.70 dB | 5.70 dB | tt |
-| TX return loss at the edge tones | 7.07, 7.04 dB | 6.97 dB | ss_hot |
-| ANT return loss at 2.45 GHz, worst carrier phase | 17.04 dB | 14.57 dB | ss_cold |
-| ANT-to-TX isolation at 2.45 GHz, worst carrier phase | 8.80 dB | 8.02 dB | ss_cold |
-| largest common-mode line at ANT and RX, fm to 8fm | -29.1, -27.2 dBm | -26.5, -24.0 dBm | ff_hot |
+| TX return loss at the edge tones | 7.06, 7.04 dB | 6.96 dB | ss_hot |
+| ANT return loss at 2.45 GHz, worst carrier phase | 17.03 dB | 14.58 dB | ss_cold |
+| ANT-to-TX isolation at 2.45 GHz, worst carrier phase | 8.78 dB | 8.00 dB | ss_cold |
+| largest common-mode line at ANT and RX, fm to 8fm | -29.1, -27.2 dBm | -26.5, -24.1 dBm | ff_hot |
 | largest differential line at ANT and RX other than the tone | -19.2, -13.9 dBm | -18.7, -13.0 dBm | ff_hot |
-| gate rise and fall, 10 to 90%, largest difference | 1.9% | 7.8% | ff_hot |
+| gate rise and fall, 10 to 90%, largest difference | 2.2% | 7.4% | ff_hot |
 
 On the previous core (windings of 3.3 nH and the earlier drivers), the same benches on the schematic (`signoff
 sim signoff/dipring.toml ring_tx ring_rx spur pdown --schematic`, every corner) gave the core's wiring its cost.
@@ -82,8 +82,8 @@ after three redraws, and `ring_tx` on that netlist reads 4.61 dB loss and 24.71 
 every wire resistor times 2.22, and 3.92 dB and 18.45 dB at ff_hot, centre phases only (`make
 rf-resistance`, `doc/notes/layout-rfcore.rst`).
 
-The fourth carrier phase moved the worst case by at most 0.010 dB of loss (ss_hot) and 0.12 dB of isolation
-(ss_cold), with residuals up to 2.8% of |A| + |B| at RX against the 10% limit. The IIP3 stretch figure is not
+The fourth carrier phase moved the worst case by at most 0.010 dB of loss (ss_hot) and 0.11 dB of isolation
+(ss_cold), with residuals up to 2.6% of |A| + |B| at RX against the 10% limit. The IIP3 stretch figure is not
 taken. The level sweep at tt on the extracted core (`make iip3-sweep`, two tones from -12 to +6 dBm a tone in 3 dB
 steps, reltol 1e-5) finds no two levels 6 dB apart at which both IM3 products rise 3 +- 0.3 dB a dB. They rise 3.2
 to 3.7 dB a dB up to -3 dBm a tone and 4.3 to 6.6 dB a dB above, and the nearest pair, -9 and -3 dBm, reads 3.32

@@ -69,31 +69,32 @@ the clock.
 |---|---|---|---|---|---|---|
 | TX-to-ANT insertion loss | 2.45 GHz, worst carrier phase | 3.35 | 3.35 | 3.68 | dB | extracted, ring_tx |
 | TX-to-ANT insertion loss | 2.3990 GHz | 3.22 | 3.22 | 3.45 | dB | extracted, ring_tx |
-| TX-to-ANT insertion loss | 2.4827 GHz | 3.30 | 3.35 | 3.63 | dB | extracted, ring_tx |
-| ANT-to-RX insertion loss | 2.45 GHz, worst carrier phase | 3.35 | 3.35 | 3.67 | dB | extracted, ring_rx |
-| TX-to-RX isolation | 2.45 GHz, worst carrier phase | 17.93 | 19.22 | 21.65 | dB | extracted, ring_tx |
-| TX-to-RX isolation | 2.3990 GHz | 25.0 | 30.5 | 47.5 | dB | extracted, ring_tx |
-| TX-to-RX isolation | 2.4827 GHz | 24.9 | 29.8 | 44.5 | dB | extracted, ring_tx |
-| TX-to-RX isolation with mismatch | 2.45 GHz, 10 fixed-seed samples at tt and 10 at ff_hot, typ the mean at tt | 17.77 | 19.22 | 19.44 | dB | extracted, ring_tx and `make ring-mismatch-fast` |
-| ANT-to-TX isolation | 2.45 GHz, worst carrier phase | 8.02 | 8.80 | 9.82 | dB | extracted, ring_rx |
+| TX-to-ANT insertion loss | 2.4827 GHz | 3.30 | 3.36 | 3.63 | dB | extracted, ring_tx |
+| ANT-to-RX insertion loss | 2.45 GHz, worst carrier phase | 3.35 | 3.35 | 3.68 | dB | extracted, ring_rx |
+| TX-to-RX isolation | 2.45 GHz, worst carrier phase | 17.93 | 19.21 | 21.62 | dB | extracted, ring_tx |
+| TX-to-RX isolation | 2.3990 GHz | 25.0 | 30.5 | 47.3 | dB | extracted, ring_tx |
+| TX-to-RX isolation | 2.4827 GHz | 24.9 | 29.8 | 44.1 | dB | extracted, ring_tx |
+| TX-to-RX isolation with mismatch | 2.45 GHz, 10 fixed-seed samples at tt and 10 at ff_hot, typ the mean at tt | 17.77 | 19.21 | 19.41 | dB | extracted, ring_tx and `make ring-mismatch-fast` |
+| ANT-to-TX isolation | 2.45 GHz, worst carrier phase | 8.00 | 8.78 | 9.80 | dB | extracted, ring_rx |
 | TX return loss | 2.45 GHz, worst carrier phase | 5.70 | 5.70 | 5.78 | dB | extracted, ring_tx |
-| TX return loss | 2.3990 and 2.4827 GHz | 6.97 | 7.04 | 7.07 | dB | extracted, ring_tx |
-| ANT return loss | 2.45 GHz, worst carrier phase | 14.57 | 17.04 | 17.84 | dB | extracted, ring_rx |
+| TX return loss | 2.3990 and 2.4827 GHz | 6.96 | 7.04 | 7.06 | dB | extracted, ring_tx |
+| ANT return loss | 2.45 GHz, worst carrier phase | 14.58 | 17.03 | 17.80 | dB | extracted, ring_rx |
 | wake-up time | en rising to settled loss and isolation and ready | 64.0 | 65.3 | 69.3 | ns | extracted, wakeup |
 | settling time | en rising to settled loss and isolation | 46.4 | 48.9 | 53.8 | ns | extracted, wakeup |
-| active power | vdd and vdrv, circulating | 6.07 | 8.00 | 10.55 | mW | extracted, ring_tx |
+| active power | vdd and vdrv, circulating | 6.04 | 7.97 | 10.50 | mW | extracted, ring_tx |
 | power-down current | en low, ff_hot, worst of equal and split supplies | | | 1.08 | uA | extracted, pdown |
-| spur at ANT | 20 mVpp square at fm/64 on vdrv, worst carrier phase | -63.7 | -63.7 | -51.4 | dBc | extracted, spur |
+| spur at ANT | 20 mVpp square at fm/64 on vdrv, worst carrier phase | -63.4 | -63.4 | -51.4 | dBc | extracted, spur |
 | clock receiver start-up | to full swing and 45 to 55% duty | 8.6 | 11.0 | 15.3 | ns | schematic, clkrx_start |
 | duty cycle of I and Q at the switch gates | | 49.2 | 49.5 | 50.6 | % | extracted, ring_tx |
-| I-to-Q spacing at the switch gates | Tm/4 = 306.1 ps | 306.5 | 307.0 | 308.7 | ps | extracted, ring_tx |
-| gate rise and fall time at the switch gates | 10 to 90%, mean of the four gates | 62.9, 67.8 | 75.6, 74.4 | 109.1, 106.5 | ps | extracted, ring_tx |
+| I-to-Q spacing at the switch gates | Tm/4 = 306.1 ps | 306.4 | 307.0 | 308.7 | ps | extracted, ring_tx |
+| gate rise and fall time at the switch gates | 10 to 90%, mean of the four gates | 62.4, 67.1 | 75.0, 73.6 | 108.1, 105.3 | ps | extracted, ring_tx |
 | switch on-resistance | one switch, gate at vdrv, 0 V across | 2.58 | 2.59 | 3.47 | ohm | extracted, model bench's block run |
 | TX-to-ANT IIP3 (stretch) | two tones at 189 and 190 fm/64, tt | | not taken | | dBm | extracted, iip3 and `make iip3-sweep` |
 
 The min and max columns are the least and greatest of the four corners; typ is tt. The gate edges are given as
-rise and fall at ff_hot, tt and ss_hot, and they differ by 7.8% at most (ff_hot). The mismatch minimum is sample 6
-of the ten at ff_hot (17.77 to 18.06 dB), the corner of the lowest isolation; the ten at tt read 18.97 to 19.44 dB.
+rise and fall at ff_hot, tt and ss_hot, and they differ by 7.4% at most (ff_hot). The mismatch minimum is sample 6
+of the ten at ff_hot (17.77 to 18.06 dB, `make ring-mismatch-fast` on the core before the switch quads were
+redrawn), the corner of the lowest isolation; the ten at tt read 18.98 to 19.41 dB on the present core.
 The power-down current is specified at ff_hot alone. The IIP3 stretch figure is not taken because no two
 levels of the two-tone sweep hold the 3 +- 0.3 dB a dB that an intercept needs (Two-tone linearity). The switch
 on-resistance is given here alone,
@@ -169,14 +170,14 @@ the figure at tt, with the highest over the four corners and its corner in brack
 
 | line | frequency (GHz) | ANT differential (dBm) | ANT common mode (dBm) | RX differential (dBm) | RX common mode (dBm) |
 |---|---|---|---|---|---|
-| fin - 2fm | 0.817 | -20.0 (-19.7, ss_cold) | -69.9 (-68.8, ss_hot) | -14.5 (-13.9, ss_cold) | -70.0 (-67.7, ss_cold) |
-| 2 fm | 1.633 | -61.3 (-60.3, ss_hot) | -64.0 (-55.5, ss_cold) | -65.8 (-64.0, ss_cold) | -46.0 (-43.0, ss_cold) |
-| fin | 2.450 | tone | -54.9 (-54.8, ss_cold) | isolation | -53.9 (-53.6, ss_cold) |
-| 4 fm | 3.267 | -63.1 (-61.0, ss_cold) | -29.1 (-26.5, ff_hot) | -61.8 (-61.6, ff_hot) | -28.5 (-25.9, ff_hot) |
-| fin + 2fm | 4.083 | -19.7 (-19.0, ff_hot) | -64.1 (-63.8, ff_hot) | -13.9 (-13.0, ff_hot) | -59.2 (-57.8, ss_cold) |
-| 6 fm | 4.900 | -64.3 (-63.9, ss_hot) | -51.4 (-48.6, ff_hot) | -64.4 (-64.3, ss_cold) | -27.2 (-24.0, ff_hot) |
-| fin + 4fm | 5.717 | -19.2 (-18.7, ff_hot) | -72.0 (-70.8, ff_hot) | -20.2 (-20.2, tt) | -58.1 (-57.6, ff_hot) |
-| 8 fm | 6.533 | -69.6 (-68.2, ff_hot) | -34.7 (-33.2, ff_hot) | -69.8 (-69.8, tt) | -29.8 (-26.5, ff_hot) |
+| fin - 2fm | 0.817 | -20.0 (-19.7, ss_cold) | -69.0 (-68.5, ss_hot) | -14.5 (-13.9, ss_cold) | -69.3 (-67.1, ss_cold) |
+| 2 fm | 1.633 | -60.1 (-59.5, ss_hot) | -64.2 (-55.6, ss_cold) | -65.2 (-63.2, ff_hot) | -46.0 (-43.0, ss_cold) |
+| fin | 2.450 | tone | -53.7 (-53.6, ff_hot) | isolation | -52.8 (-52.6, ss_cold) |
+| 4 fm | 3.267 | -62.0 (-60.9, ss_hot) | -29.1 (-26.5, ff_hot) | -61.3 (-61.1, ss_hot) | -28.5 (-26.0, ff_hot) |
+| fin + 2fm | 4.083 | -19.7 (-19.0, ff_hot) | -63.7 (-63.3, ff_hot) | -13.9 (-13.0, ff_hot) | -57.5 (-56.4, ss_cold) |
+| 6 fm | 4.900 | -63.7 (-62.8, ss_cold) | -51.4 (-48.6, ff_hot) | -63.1 (-62.8, ff_hot) | -27.2 (-24.1, ff_hot) |
+| fin + 4fm | 5.717 | -19.2 (-18.7, ff_hot) | -71.7 (-69.4, ff_hot) | -20.2 (-20.2, tt) | -57.3 (-56.8, ff_hot) |
+| 8 fm | 6.533 | -68.5 (-67.0, ff_hot) | -34.6 (-33.2, ff_hot) | -68.2 (-68.0, ff_hot) | -29.7 (-26.5, ff_hot) |
 
 At ANT the differential lines at 0.817, 4.083 and 5.717 GHz sit 19 to 20 dB under the TX tone. The antenna path
 therefore needs a band filter for 2.40 to 2.48 GHz between ANT and the antenna, with at least the rejection that
@@ -253,10 +254,8 @@ mirror images with the header, and the capacitors of all four lattice cells. The
 every ring node is a pin on TopMetal2 at the core's edge. Wiring adds 0.576 to 0.629 ohm in series with each
 switch path (Magic's resistance extraction at typical sheet and via resistances, `make rf-resistance`), over the
 0.5 ohm budget, and 0.7 to 1.3 ohm in series with the lattice capacitors of each ring node
-(`doc/notes/layout-rfcore.rst`). Every figure above simulates the capacitance extraction, in the CI run of the
-previous core; on this core `ring_tx` reads 3.68 dB loss at ss_hot and 17.93 dB centre isolation at ff_hot, the
-same as that run's greatest loss and lowest isolation. The table sets `ring_tx` on the resistance extraction
-beside it, centre phases only. At ss_hot every wire resistor is multiplied by 2.22, the largest ratio of the
+(`doc/notes/layout-rfcore.rst`). Every figure above simulates the capacitance extraction of this core. The table
+sets `ring_tx` on the resistance extraction beside it, centre phases only. At ss_hot every wire resistor is multiplied by 2.22, the largest ratio of the
 kit's high-resistance corner to its typical values, which bounds the worst case from above.
 
 | extraction | corner | loss (dB) | centre isolation (dB) | run |
