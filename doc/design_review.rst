@@ -282,8 +282,9 @@ Review of the signed-off single-path macro
      - ``make ring-mismatch-fast`` on the final core, quoted in the datasheet.
    * - F7
      - The crossed corners ran on the first-cut schematic without ``ring_tx``.
-     - Open.
-     - Open: ``crossed_corners_extracted`` in ``signoff/pending``.
+     - ``make crossed`` runs ``ring_tx`` and ``ring_rx`` with the other benches at the seven crossed corners, on the
+       extracted core. Every row held, the lowest isolation 18.06 dB at ss, 1.32 V, -20 C with slow passives.
+     - ``make crossed``, recorded in the note "Crossed corners".
    * - F8
      - The datasheet asked for a tracking clock while the edges ran with the clock fixed.
      - The datasheet states both clock modes.

@@ -95,18 +95,19 @@ slope of the intercept bench").
 The power-down current is averaged over 40 whole periods of the running clock; the comparison with the schematic
 was made with the earlier 15 to 20 ns window, which read high (`doc/notes/pdown-window.rst`).
 
-Runs outside CI, each recorded in `doc/notes/` or the datasheet, on the present core: the trade of port match
-against isolation and its two ends on transistors (`make match-trade`, `make match-ends`, run on windings of
-3.3 nH before the windings were chosen), the coil tolerance at ff_hot (`make coil-tolerance`, every case met
-both rows, worst isolation 17.17 dB at L +5%), the mismatched TX source and the tracking clock (`make
-source-mismatch`, `make tracking-clock`, every case met both rows) and the ten mismatch samples at ff_hot. On
-earlier cuts: the crossed corners (`make crossed` on the first-cut schematic, without `ring_tx`, nothing failed;
-not yet repeated on the extracted core), mismatch of the clock chain at ss_cold and ff_hot (`make
-clock-mismatch-slow` and `-fast`, where the 12 ps I/Q timing budget is missed at ss_cold), the wiring resistance
-of the core's switch paths (`make rf-resistance`), and the power-up of the whole macro with en low (`make
-powerup`, every output low at every corner, `doc/notes/powerup.rst`). The band sweep, the spectrum to 10 GHz and
-the duty-cycle sweep are records of the real-number model (`doc/model.md`). `signoff/pending` lists every figure
-not yet met.
+Runs outside CI, each recorded in `doc/notes/` or the datasheet, on the present core: the crossed corners with
+`ring_tx` and `ring_rx` (`make crossed`, every row held, lowest isolation 18.06 dB at ss, 1.32 V, -20 C with
+slow passives, `doc/notes/crossed-corners.rst`), the wiring resistance of the core (`make rf-resistance`) and the
+IIP3 level sweep (`make iip3-sweep`). On the core before the switch quads were redrawn, with the same drivers,
+cells and windings: the trade of port match against isolation and its two ends on transistors (`make
+match-trade`, `make match-ends`, run on windings of 3.3 nH before the windings were chosen), the coil tolerance
+at ff_hot (`make coil-tolerance`, every case met both rows, worst isolation 17.17 dB at L +5%), the mismatched TX
+source and the tracking clock (`make source-mismatch`, `make tracking-clock`, every case met both rows) and the
+ten mismatch samples at ff_hot. On earlier cuts: mismatch of the clock chain at ss_cold and ff_hot (`make
+clock-mismatch-slow` and `-fast`, where the 12 ps I/Q timing budget is missed at ss_cold) and the power-up of the
+whole macro with en low (`make powerup`, every output low at every corner, `doc/notes/powerup.rst`). The band
+sweep, the spectrum to 10 GHz and the duty-cycle sweep are records of the real-number model (`doc/model.md`).
+`signoff/pending` lists every figure not yet met.
 
 The datasheet is `doc/datasheet.md`, and the real-number model, its parameters and its records are described in
 `doc/model.md`.
@@ -279,7 +280,7 @@ Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Python 3 and t
 | `make clock-corners` | the clock chain's gate crossings and overlaps at every corner |
 | `make clock-mismatch`, `clock-mismatch-slow`, `clock-mismatch-fast` | 200 mismatch samples of the clock chain at tt, ss_cold and ff_hot |
 | `make ring-mismatch-fast` | ten mismatch samples of `ring_tx` at ff_hot |
-| `make crossed` | every block's shortest bench at the crossed corners of `corners/crossed.toml`, and the clock chain with split supplies |
+| `make crossed` | every block's shortest bench, `ring_tx` and `ring_rx` at the crossed corners of `corners/crossed.toml`, and the clock chain with split supplies |
 | `make rf-resistance` | Magic's resistance extraction of the core, `rf_path`, `ring_nodes` on it and on the capacitance extraction, and `ring_tx`'s centre phases on it at ss_hot (wires times 2.22) and ff_hot |
 | `make rf-resistance-edges` | the whole `ring_tx` on the resistance extraction at the same two corners, band edges included |
 | `make match-trade` | the model's sweep of return loss and isolation over the cells' capacitors and windings at tt and ff_hot |
