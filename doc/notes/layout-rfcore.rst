@@ -163,12 +163,14 @@ wire resistor by 2.22 for ss_hot (``layout/scale_wires.py``), which bounds the w
 the typical values for ff_hot. On the scaled netlist ``rf_path`` reads 1.28 to 1.40 ohm a path (``signoff sim
 corners/rf.toml rf_path --corner ss_hot -j 1 -D rc_netlist=build/rc/rfcore_worst.spice``).
 
-``ring_tx`` on the resistance extraction ran as separate ngspice processes, one a carrier phase, through
-``benches/ring_runs.py`` (``signoff sim corners/rf_ring.toml ring_tx_runs --corner ss_hot --samples 0 -j 1 -D
-core_netlist=build/rc/rfcore_worst.spice --out build/signoff/rf-ring-ss-hot``, and the same at ff_hot with
-``build/rc/rfcore.spice``), and ``python3 -m measure ring --drive tx --centre-only --dir FOLDER`` measured the four
-centre phases. The runner's figures equal those of the plain ``ring_tx`` bench: at tt on the capacitance extraction
-all 56 figures agree to the last printed digit. The capacitance-extraction runs are ``signoff sim
+``ring_tx``'s four centre phases on the resistance extraction ran as separate ngspice processes, one a carrier
+phase, each with its own start-up, by a runner that split the bench's phase loop (``signoff sim
+corners/rf_ring.toml ring_tx_runs --corner ss_hot --samples 0 -j 1 -D core_netlist=build/rc/rfcore_worst.spice``,
+and the same at ff_hot with ``build/rc/rfcore.spice``), and ``python3 -m measure ring --drive tx --centre-only
+--dir FOLDER`` measured them. That runner's figures equalled the plain bench's, all 56 to the last printed digit at
+tt on the capacitance extraction. It was removed when ``ring_tx`` became one stepped run, and ``make
+rf-resistance`` now runs that run's centre phases (``ring_tx_centre``) at both corners, and ``make
+rf-resistance-edges`` the whole bench. RC_STEPPED The capacitance-extraction runs are ``signoff sim
 signoff/dipring.toml ring_tx --corner ss_hot --samples 0 -j 1 --out build/signoff/c-ring-ss-hot`` and the same at
 ff_hot. In the table the isolation is at the centre, the edges are the two band-edge tones, and the gate edges are
 the mean rise and fall at the driver outputs.
