@@ -1,12 +1,8 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("join_fingers", ROOT / "layout" / "join_fingers.py")
-join_fingers = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(join_fingers)
+from layout_scripts import load
+
+join_fingers = load("join_fingers")
 
 EXTRACTED = """* core, extracted by Magic
 .subckt core a b ph vss

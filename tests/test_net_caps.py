@@ -1,12 +1,8 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("net_caps", ROOT / "layout" / "net_caps.py")
-net_caps = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(net_caps)
+from layout_scripts import load
+
+net_caps = load("net_caps")
 
 EXTRACTED = """* core, extracted by Magic
 .subckt core tx_p tx_n s1_p vss

@@ -1,12 +1,8 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("scale_wires", ROOT / "layout" / "scale_wires.py")
-scale_wires = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(scale_wires)
+from layout_scripts import load
+
+scale_wires = load("scale_wires")
 
 EXTRACTED = """* core, extracted by Magic
 .subckt core a b ph vss
