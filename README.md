@@ -217,9 +217,10 @@ starts once, the carrier steps from phase to phase and then to each edge tone, a
 the run at the segment ends of `measure/plan.py` into the same runs that separate transients gave, failing on a
 run of any other length. The first segment holds the clock chain's start-up (13 Tm before its window). Every
 later one holds two modulation periods of settling after its step, and an edge segment also holds the half
-window earlier that its settle check compares. After a step the centre figures settle to 0.002 dB within
-2 Tm at ss_hot, and the edge tone at 2.3990 GHz to 0.01 dB. The long leads of the separate edge runs were
-needed for the clock chain's start-up drift, which is gone by the time the edge segments start.
+window earlier that its settle check compares. In a trial run at ss_hot the centre figures settled to 0.002 dB
+within 2 Tm of a step, and the edge isolation at 2.3990 GHz to 0.01 dB, so the long leads of the separate edge
+runs had been needed for the clock chain's start-up drift alone. On the same netlist the stepped benches agree
+with the separate runs within 0.005 dB at tt and ff_hot (`doc/notes/ci-time.rst`).
 
 The return loss of the driven port comes from the same runs. With the source's emf e and the port's
 differential voltage v, the reflection is 2v/e - 1, solved in A and B like every other output, and its worst
