@@ -3,7 +3,9 @@ CI time
 
 A whole ``.ci/run`` of the tree before the CI cut took 50 min 56 s and 283.9 CPU minutes (user 281.6, sys 2.3) on
 a clean clone on this 8-core machine, with up to six other simulations of the layout and sweep work running beside
-it. The circulator benches carry nearly all of it. ``ring_tx`` ran 14 times (four corners and ten mismatch samples
+it. An earlier run of the same tree beside up to 20 other ngspice processes lost ring_tx, ring_rx, spur and seq_flow
+runs to their time-outs and was not counted, since the time-outs are wall time. The circulator benches carry nearly
+all of it. ``ring_tx`` ran 14 times (four corners and ten mismatch samples
 at tt), each as six transients with their own start-up: four centre runs of 25 ns and two edge runs of 57.6 and
 73.6 ns. ``wakeup`` ran three 120 ns phases at each corner, ``spur`` three runs of 15 ns and 64 Tm, and ``ring_rx``
 four runs of 25 ns at each corner and again under each of the two circuit faults.
