@@ -1,4 +1,5 @@
-* carrier at 0, 120, 240 and 180 deg, then each band-edge tone, in one run; segment ends as in measure/plan.py.
+* carrier at 0, 120, 240 and 180 deg, then each band-edge tone, in one run, with the segment ends of
+* measure/plan.py.
 * The first segment holds the clock chain's start-up, each later one two periods of settling after its step,
 * and an edge segment also the half window that its settle check reads.
 .param tramp=50p
