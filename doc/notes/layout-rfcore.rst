@@ -170,9 +170,9 @@ and the same at ff_hot with ``build/rc/rfcore.spice``), and ``python3 -m measure
 --dir FOLDER`` measured them. That runner's figures equalled the plain bench's, all 56 to the last printed digit at
 tt on the capacitance extraction. It was removed when ``ring_tx`` became one stepped run, and ``make
 rf-resistance`` now runs that run's centre phases (``ring_tx_centre``) at both corners, and ``make
-rf-resistance-edges`` the whole bench. The stepped centre run at ss_hot on the scaled netlist read 4.61 dB loss and
-24.72 dB centre isolation, the figures of the separate runs (``make rf-resistance``, 88 minutes of wall time beside
-other runs). RC_FF The capacitance-extraction runs are ``signoff sim
+rf-resistance-edges`` the whole bench. The stepped centre runs of ``make rf-resistance`` read 4.61 dB loss and
+24.72 dB centre isolation at ss_hot on the scaled netlist and 3.92 dB and 18.45 dB at ff_hot, the figures of the
+separate runs, in 88 and 115 minutes of wall time beside other runs. The capacitance-extraction runs are ``signoff sim
 signoff/dipring.toml ring_tx --corner ss_hot --samples 0 -j 1 --out build/signoff/c-ring-ss-hot`` and the same at
 ff_hot. In the table the isolation is at the centre, the edges are the two band-edge tones, and the gate edges are
 the mean rise and fall at the driver outputs.
