@@ -171,7 +171,7 @@ and the same at ff_hot with ``build/rc/rfcore.spice``), and ``python3 -m measure
 tt on the capacitance extraction. It was removed when ``ring_tx`` became one stepped run, and ``make
 rf-resistance`` now runs that run's centre phases (``ring_tx_centre``) at both corners, and ``make
 rf-resistance-edges`` the whole bench. The stepped centre runs of ``make rf-resistance`` read 4.61 dB loss and
-24.72 dB centre isolation at ss_hot on the scaled netlist and 3.92 dB and 18.45 dB at ff_hot, the figures of the
+24.72 dB centre isolation at ss_hot on the scaled netlist and 3.92 dB and 18.45 dB at ff_hot, within 0.01 dB of the
 separate runs, in 88 and 115 minutes of wall time beside other runs. The capacitance-extraction runs are ``signoff sim
 signoff/dipring.toml ring_tx --corner ss_hot --samples 0 -j 1 --out build/signoff/c-ring-ss-hot`` and the same at
 ff_hot. In the table the isolation is at the centre, the edges are the two band-edge tones, and the gate edges are
@@ -181,7 +181,7 @@ the mean rise and fall at the driver outputs.
 extraction, corner                 loss, dB  isolation, dB  edges, dB     gate edges, ps          power, mW
 =================================  ========  =============  ============  ======================  =========
 capacitance, ss_hot                3.68      21.62          43.34, 38.67  108.1, 105.3            6.04
-resistance, wires x 2.22, ss_hot   4.61      24.71          not run       225 to 237, 203 to 205  6.99
+resistance, wires x 2.22, ss_hot   4.61      24.72          not run       225 to 237, 203 to 205  6.99
 capacitance, ff_hot                3.38      17.93          25.01, 24.91  62.4, 67.1              10.50
 resistance, typical wires, ff_hot  3.92      18.45          not run       113.3, 112.6            12.17
 =================================  ========  =============  ============  ======================  =========

@@ -78,7 +78,7 @@ was not repeated on the present core.
 Ten mismatch samples of `ring_tx` at ff_hot, the corner of the lowest centre isolation, gave 17.77 to 18.06 dB
 on the extracted core (`make ring-mismatch-fast`). The benches simulate the capacitance extraction. Magic's
 resistance extraction puts 0.576 to 0.629 ohm of wiring in series with each switch path, over the 0.5 ohm budget
-after three redraws, and `ring_tx` on that netlist reads 4.61 dB loss and 24.71 dB centre isolation at ss_hot with
+after three redraws, and `ring_tx` on that netlist reads 4.61 dB loss and 24.72 dB centre isolation at ss_hot with
 every wire resistor times 2.22, and 3.92 dB and 18.45 dB at ff_hot, centre phases only (`make
 rf-resistance`, `doc/notes/layout-rfcore.rst`).
 

@@ -261,7 +261,7 @@ kit's high-resistance corner to its typical values, which bounds the worst case 
 | extraction | corner | loss (dB) | centre isolation (dB) | run |
 |---|---|---|---|---|
 | capacitance, as signed off | ss_hot | 3.68 | 21.62 | `signoff sim signoff/dipring.toml ring_tx --corner ss_hot --samples 0 -j 1` |
-| resistance, wires x 2.22 | ss_hot | 4.61 | 24.71 | `make rf-resistance`, centre phases (layout note) |
+| resistance, wires x 2.22 | ss_hot | 4.61 | 24.72 | `make rf-resistance`, centre phases (layout note) |
 | capacitance, as signed off | ff_hot | 3.38 | 17.93 | `signoff sim signoff/dipring.toml ring_tx --corner ff_hot --samples 0 -j 1` |
 | resistance, typical wires | ff_hot | 3.92 | 18.45 | `make rf-resistance`, centre phases (layout note) |
 
