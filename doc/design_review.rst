@@ -318,7 +318,7 @@ Review of the dual-path plan
        dual-path variant adds its own configuration.
      - ``ring_tx`` and ``ring_rx`` run all their windows in one stepped transient, and the ``wakeup`` phases end at
        90 ns; on the same netlist they agree with the separate runs within 0.005 dB and 0 ns (note "CI time").
-       CI fell from 283.9 to 201.2 CPU minutes on clean clones on one machine, 29% against the 40% aimed at,
+       CI fell from 283.9 to 207.9 CPU minutes on clean clones on one machine, 27% against the 40% aimed at,
        which stays open as ``ci_time`` in ``signoff/pending``.
      - ``time bash .ci/run`` on clean clones of the tree before and after, on one machine in one session.
 

@@ -48,12 +48,13 @@ intercept bench"), and at reltol 1e-5 with 16 Tm more settling it costs about th
 Result
 ------
 
-A whole ``.ci/run`` of the tree after these changes, with the redrawn core and the ``iip3`` bench at reltol 1e-5,
-took 49 min 0 s and 201.2 CPU minutes (user 199.5, sys 1.7) on a clean clone on the same machine in the same
-session, with two resistance-extraction runs beside it throughout and the seven crossed corners in its last half
-hour. That is 29% under the tree before, against the 40% aimed at, and the cut stays open in ``signoff/pending``
-as ``ci_time``. In that run the ``iip3`` bench stopped at its 25 minute time-out after two of its three transients,
-so it gave no value. The bench now has 60 minutes. FINAL_RUN
+A whole ``.ci/run`` of the tree after these changes, with the redrawn core and the ``iip3`` bench at reltol 1e-5
+with 60 minutes, took 42 min 53 s and 207.9 CPU minutes (user 206.1, sys 1.8) on a clean clone on the same machine
+in the same session, with one or two resistance-extraction runs beside it for its first half hour. Both configurations
+read SIGNOFF PASS. That is 27% under the tree before, against the 40% aimed at, and the cut stays open in
+``signoff/pending`` as ``ci_time``. An earlier run of the same benches, in which ``iip3`` still had 25 minutes
+and stopped at that time-out after two of its three transients, took 49 min 0 s and 201.2 CPU minutes beside
+the crossed-corner runs.
 
 Per corner the circulator benches now simulate 142.7 ns in ``ring_tx`` (14 runs), 62.4 ns in ``ring_rx`` (12 runs
 with the faults' reruns), 3 x 90 ns in ``wakeup`` with the sequencer co-simulated, 3 x 93.4 ns in ``spur`` and
