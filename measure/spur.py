@@ -7,7 +7,8 @@ from measure.runs import (alternate_quarters, available, check_settled, check_st
 
 COLUMNS = ("emf_p", "emf_n", "ant_p", "ant_n")
 CARRIER = 192
-SPURS = [k for k in range(CARRIER - 16, CARRIER + 17) if k % 64]
+# every ripple line up to 8 fm; the switched branch's own lines at multiples of fm are not spurs
+SPURS = [k for k in range(1, 8 * 64) if k % 64]
 
 
 def carrier_loss(phasors):

@@ -33,6 +33,23 @@ def test_spur_takes_the_worst_bin_at_the_worst_phase(tmp_path, capsys, levels, w
     assert figures["spur_dbc"] == pytest.approx(20 * np.log10(max(levels) / carrier_low), abs=0.01)
 
 
+@pytest.mark.parametrize("levels, worst", [((0.0012, 0.0004), 447), ((0.0004, 0.0012), 1)])
+def test_spur_reads_every_bin_up_to_8fm(tmp_path, capsys, levels, worst):
+    write_spur(tmp_path, {447: (0, levels[0], 0), 1: (levels[1], 0, 0), 193: (0.0002, 0, 0)})
+    code, figures, errors = measure(capsys, tmp_path, "spur")
+    assert code == 0, errors
+    assert figures["spur_bin"] == worst
+    assert figures["spur_dbc"] == pytest.approx(20 * np.log10(max(levels) / (CARRIER[1] - CARRIER[2])), abs=0.01)
+
+
+def test_spur_leaves_out_the_lines_at_multiples_of_fm(tmp_path, capsys):
+    write_spur(tmp_path, {320: (0, 0.02, 0), 448: (0.01, 0, 0), 383: (0, 0.0005, 0)})
+    code, figures, errors = measure(capsys, tmp_path, "spur")
+    assert code == 0, errors
+    assert figures["spur_bin"] == 383
+    assert figures["spur_dbc"] == pytest.approx(20 * np.log10(0.0005 / (CARRIER[1] - CARRIER[2])), abs=0.01)
+
+
 def test_spur_image_term(tmp_path, capsys):
     write_spur(tmp_path, {201: (0, 0, 0.0008)}, thetas=(5, 125.4, 245.1))
     code, figures, errors = measure(capsys, tmp_path, "spur")
