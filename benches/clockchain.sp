@@ -13,7 +13,7 @@ ven en 0 {vdd}
 vrun run 0 pwl(0 0 0.9n 0 1.1n {vdd})
 
 .control
-save xcore.gi xcore.gib xcore.gq xcore.gqb vvdd#branch vvdrv#branch
+save i xcore.gi xcore.gib xcore.gq xcore.gqb vvdd#branch vvdrv#branch
 tran 10p $&tstop
 let tm = 2/fclk
 let vmid = vdrive/2
@@ -64,6 +64,13 @@ let overlap_i_ps = ovi/ncyc*1e12
 let overlap_q_ps = ovq/ncyc*1e12
 let duty_i_pct = 100*highi/(ncyc*tm)
 let duty_q_pct = 100*highq/(ncyc*tm)
+
+* delay from the core's I pin to its gate, mean of both edges
+meas tran ri when v(i)=vsup/2 rise=1 td=$&t0 > /dev/null
+meas tran rg when v(xcore.gi)=vmid rise=1 td=$&ri > /dev/null
+meas tran fi when v(i)=vsup/2 fall=1 td=$&ri > /dev/null
+meas tran fg when v(xcore.gi)=vmid fall=1 td=$&fi > /dev/null
+let delay_i_ps = (rg - ri + fg - fi)/2*1e12
 
 * supply power over whole periods
 let tp = t0 + ncyc*tm
@@ -121,7 +128,7 @@ let gate_fall_ps = fall_sum/(4*ncyc)*1e12
 let gate_edge_imbalance_pct = imbalance
 
 print skew_i_ps skew_ib_ps skew_q_ps skew_qb_ps spread_ps
-print overlap_i_ps overlap_q_ps duty_i_pct duty_q_pct power_vdd_mw power_vdrv_mw
+print overlap_i_ps overlap_q_ps duty_i_pct duty_q_pct delay_i_ps power_vdd_mw power_vdrv_mw
 if missed > 0
   echo "clockchain: $&missed gate edges not found"
 else

@@ -341,3 +341,23 @@ Review after the port-match and driver work
        No pair of levels holds 3 +- 0.3, so the stretch row stays open as ``iip3`` in ``signoff/pending``.
      - ``make iip3-sweep`` from -12 to +6 dBm a tone at tt; ``iip3`` at -9 and -3 dBm; measurement tests of
        the pair's choice, the floor margin and the slope check.
+
+Minor findings after sign-off
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 38
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - Over every fm/64 bin, vdrv ripple gave -34.18 dBc at ss_cold, vdd 1.32 V, vdrv 1.08 V.
+     - Drivers' NAND on vdd, nearly halving their delay's pull by vdrv.
+     - ``spur_split_supplies``; note "ANT spur from the driver supply's ripple".
+   * - P2
+     - The spur rows counted carrier sidebands alone; the README gave the core 202.6 um high.
+     - Rows from the every-bin figure; 208.6 um.
+     - ``spur`` in CI.

@@ -513,12 +513,18 @@ proc drivers_chain {} {
         set first [lindex $pdevs 0]
         set last [lindex $ndevs end]
 
-        # sources of the p side to vdrv_sw
+        # sources of the p side to vdrv_sw, the nand's to vdd under the bus
         set sources [concat {*}[lmap device $pdevs {drivers_stripes $device source}]]
-        drivers_paint m3 $bus_left $low1 [expr {[tcl::mathfunc::max {*}$sources] + 0.15}] $low2
+        set strap [expr {$row eq "0" ? $vdd_x - 0.3 : $bus_left}]
+        drivers_paint m3 $strap $low1 [expr {[tcl::mathfunc::max {*}$sources] + 0.15}] $low2
         drivers_taps $pdevs source $low1 $low2
         drivers_ring $first left $low1 $low2
-        drivers_via via3 [expr {$bus_left + 0.3}] $low1 [expr {$bus_right - 0.3}] $low2 {0 0} {0 0}
+        if {$row eq "0"} {
+            drivers_via via3 [expr {$vdd_x - 0.2}] $low1 [expr {$vdd_x + 0.2}] $low2 {0.05 0} {0.05 0.05}
+            set vdd_top [expr {$low2 + 0.05}]
+        } else {
+            drivers_via via3 [expr {$bus_left + 0.3}] $low1 [expr {$bus_right - 0.3}] $low2 {0 0} {0 0}
+        }
 
         # gate and drain
         lassign [drivers_bar $first bottom] gx1 gy
@@ -607,7 +613,7 @@ proc drivers_chain {} {
     drivers_paint m5 [expr {$centre - 3.0}] [expr {$top - 2.5}] [expr {$centre + 3.0}] $top
 
     # vertical lines and buses
-    drivers_vline m4 $vdd_x 0.6 0 [expr {$hi + 0.05}]
+    drivers_vline m4 $vdd_x 0.6 0 $vdd_top
     drivers_vline m4 $en_x 0.6 0 $en_top
     drivers_paint m4 $bus_left 0 $bus_right $low2
     drivers_paint m5 $bus_left 0 $bus_right $low2

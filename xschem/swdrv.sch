@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {out = in and en, from vdrv_sw} -20 -260 0 0 0.3 0.3 {}
-T {M13 holds out at vss while en is low} -20 -230 0 0 0.3 0.3 {}
+T {out = in and en, M13 holds out at vss while en is low} -20 -290 0 0 0.3 0.3 {}
+T {nand on vdd with its inputs: the phases cross into vdrv_sw at M5 and M6,} -20 -260 0 0 0.3 0.3 {}
+T {which keeps its delay off the vdrv ripple} -20 -230 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -100 0 0 {name=p1 lab=in}
 C {ipin.sym} -400 -70 0 0 {name=p2 lab=en}
 C {opin.sym} -400 -40 0 0 {name=p3 lab=out}
@@ -13,16 +14,16 @@ C {iopin.sym} -400 -10 0 0 {name=p4 lab=vdrv_sw}
 C {iopin.sym} -400 20 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 50 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdrv_sw}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=n0}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdrv_sw}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {w=8u  enable gate} -40 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdrv_sw}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=n0}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdrv_sw}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
 T {w=8u  enable gate} 260 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=n0}

@@ -71,7 +71,7 @@ was not repeated on the present core.
 | TX-to-ANT loss | 3.63 dB (ss_hot) | 3.59 dB (ss_hot) |
 | TX-to-RX isolation | 18.75 dB (ff_hot, centre) | 18.92 dB (ff_hot, centre) |
 | ANT-to-RX loss | 3.63 dB (ss_hot) | 3.62 dB (ss_hot) |
-| ANT spur | -54.2 dBc (ss_cold) | -50.5 dBc (ss_cold) |
+| ANT spur, carrier sidebands fin +- 16 fm/64 only | -54.2 dBc (ss_cold) | -50.5 dBc (ss_cold) |
 | power-down current, 15 to 20 ns window | 1.284 uA (ff_hot) | 1.285 uA (ff_hot) |
 | wake-up at tt (`signoff sim ... wakeup --corner tt`) | 65.35 ns | 65.34 ns |
 
@@ -138,7 +138,7 @@ plus and minus one.
 |---|---|---|
 | `swquad` | xschem leaf | four sg13_lv_nmos switches of 240 um at 0.13 um, body at vss (on-resistance in the datasheet) |
 | `latcap` | xschem leaf | two cross arms of 0.8 pF, each two cap_cmim of 16.2 um with their plates swapped, and 58 fF end shunts |
-| `swdrv` | xschem leaf | NAND enable gate and three inverters into about 1 pF of switch gates, the last a 132 um PMOS and a 31.5 um NMOS for equal rise and fall, vdd-domain pull-down |
+| `swdrv` | xschem leaf | NAND enable gate on vdd and three inverters on the switched vdrv into about 1 pF of switch gates, the last a 132 um PMOS and a 31.5 um NMOS for equal rise and fall, vdd-domain pull-down |
 | `hdr` | xschem leaf | 384 um sg13_lv_pmos header from vdrv, its gate driven from vdrv, 15 pF cap_cmim on the rail |
 | `rfcore` | SPICE, drawn | two `swquad`, four `latcap`, `hdr` and four `swdrv`; its layout is `layout/rfcore.tcl` |
 | `coil2` | SPICE model | two windings of 3.465 nH, k = 0.7, series R for Q = 15 at 2.45 GHz; not drawn, specified in the datasheet |
@@ -177,7 +177,7 @@ The picture is made by `make plot` (`layout/plot.py`) from the built GDS.
 `rfcore` holds the two switch quads, the four drivers with the header, and the capacitors of all four lattice
 cells; the coils stay outside as lumped models, so every ring node is a pin on TopMetal2 at the edge of the core.
 It is drawn by one Magic script, `layout/rfcore.tcl`, with the kit's device generators, and measures
-367.5 um by 202.6 um (74,466 um2). The switch quads sit at the upper corners, each switch split in two halves in
+367.5 um by 208.6 um (76,671 um2). The switch quads sit at the upper corners, each switch split in two halves in
 the order M1 M3 M2 M4 over M4 M2 M3 M1, so that the straight and cross pairs share one centroid. Every finger
 has a full-length Metal3 tooth, and the drains and sources rise through via stacks to TopMetal1 and TopMetal2,
 where the ring nodes run. The lattice capacitors fill the rows between and below the quads, each cross arm split
@@ -234,14 +234,14 @@ into the 25 ohm that the legs' terminations present to it.
 | `ring_tx` | one run of 142.7 ns, TX at the centre at four phases, then 2.3990 and 2.4827 GHz | `loss_db`, `iso_db`, `return_tx_db` at the centre and each edge, the power the TX source delivers, residuals and their penalties, `power_mw`, duty cycles, I-to-Q spacing and 10 to 90% edges of the gates, differential and common-mode lines at fm to 8fm at ANT and RX, `vpeak_tx_v` |
 | `ring_rx` | one run of 62.4 ns, ANT at the centre at four phases | `loss_db`, `return_ant_db`, `iso_ant_tx_db`, residuals and their penalties |
 | `wakeup` | en at 5 ns through the co-simulated sequencer, three phases, each in its own ngspice process of 90 ns | `wakeup_ns`, `settle_ns`, `ready_ns` |
-| `spur` | TX centre tone with a 20 mVpp square wave at fm/64 on vdrv, three phases, 64 Tm window | `spur_dbc` |
+| `spur` | TX centre tone with a 20 mVpp square wave at fm/64 on vdrv, three phases, 64 Tm window; at the four corners and at ss_cold and ss_hot with vdd 1.32 V and vdrv 1.08 V | `spur_dbc`, the largest line at ANT over every fm/64 bin from fm/64 to 8 fm that is not a multiple of fm, and its bin `spur_bin` |
 | `pdown` | en low, sequencer as kit transistors, vdd and vdrv equal and split to 1.08 and 1.32 V | `current_ua`, the worst of the three |
 | `rfcore_pdown` | the core alone, drv_en low, supplies equal and split | `current_ua` |
 | `clkrx_start` | receiver loaded by the divider, rx_on rising | `startup_ns`, `duty_pct` |
 | `clkrx_loop` | loop gain of the self-bias resistor loop by two-port injection | `pm_deg`, `ugf_hz` |
 | `iip3` | two tones at 189 and 190 of fm/64 at -9 and -3 dBm a tone, then the upper tone alone at -9 dBm, each run at reltol 1e-5 with 34.6 ns of settling ahead of a 64 Tm window | `iip3_dbm` where the IM3 slope is 3 +- 0.3 and the products sit 20 dB or more above the floor, the slopes, the floor at the IM3 bins |
 | `iip3_level` | the same two tones at one level, then the upper tone alone (`corners/iip3_sweep.toml`, `make iip3-sweep`) | each tone's output, both products and the floor at their bins, in dBm |
-| `clockchain` | receiver, divider and the core's drivers into both quads, ring nodes terminated | gate crossing skews, `spread_ps`, overlaps, duty cycles, supply power |
+| `clockchain` | receiver, divider and the core's drivers into both quads, ring nodes terminated | gate crossing skews, `spread_ps`, overlaps, duty cycles, `delay_i_ps` from the core's I pin to its gate, supply power |
 | `seq_reset` | the Icarus reset test of the sequencer | `unknown_outputs` |
 | `rf_path` | each switch path of the core held on at ss_hot, on Magic's resistance extraction and on the schematic | wiring resistance of each path |
 | `ring_nodes` | each ring-node pin of the core driven alone at 2.45 GHz with the switches off | the pin's conductance and capacitance |
