@@ -283,7 +283,7 @@ Review of the signed-off single-path macro
    * - F7
      - The crossed corners ran on the first-cut schematic without ``ring_tx``.
      - ``make crossed`` runs ``ring_tx`` and ``ring_rx`` with the other benches at the seven crossed corners, on the
-       extracted core. Every row held, the lowest isolation 18.06 dB at ss, 1.32 V, -20 C with slow passives.
+       extracted core. Every row held, the lowest isolation 18.26 dB at ss, 1.32 V, -20 C with slow passives.
      - ``make crossed``, recorded in the note "Crossed corners".
    * - F8
      - The datasheet asked for a tracking clock while the edges ran with the clock fixed.
@@ -355,7 +355,7 @@ Minor findings after sign-off
      - Covered by
    * - P1
      - Over every fm/64 bin, vdrv ripple gave -34.18 dBc at ss_cold, vdd 1.32 V, vdrv 1.08 V.
-     - Drivers' NAND on vdd, nearly halving their delay's pull by vdrv.
+     - Drivers' NAND on vdd, cutting their delay's pull by vdrv about 40%.
      - ``spur_split_supplies``; note "ANT spur from the driver supply's ripple".
    * - P2
      - The spur rows counted carrier sidebands alone; the README gave the core 202.6 um high.

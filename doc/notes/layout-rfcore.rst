@@ -61,6 +61,10 @@ The I and Q driver chains are mirror images. The extracted gate nets, each the s
 net (``layout/net_caps.py``, total), are gi 178.17 fF and gq 177.65 fF (0.29% apart), gib 183.99 fF and gqb
 183.73 fF (0.14%), against the 2% budget. The drivers of balanced edges (``drivers-balanced-edges.rst``) keep the
 chain's width, because the five PMOS fingers added to the last stage equal the five NMOS fingers taken from it.
+Each chain's NAND takes its PMOS sources and guard ring from the chain's vdd line, which rises on Metal4 beside the
+vdrv_sw bus from the enable inverter, and its source strap crosses under the bus on Metal3. With that change the
+gate nets and the ring nodes kept their capacitances to 0.01 fF and the switch paths the resistances below
+(``rf_path`` at ss_hot, rerun on the present core).
 
 Switch-path resistance
 ----------------------

@@ -29,37 +29,38 @@ not among them. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_ho
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| TX-to-ANT loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.35 dB | 3.68 dB | ss_hot |
-| TX-to-RX isolation, 2.3990 / 2.450 / 2.4827 GHz | >= 15 dB | 30.5 / 19.2 / 29.8 dB | 17.9 dB (2.450 GHz) | ff_hot |
-| TX-to-RX isolation with mismatch, 10 samples | >= 15 dB | | 18.97 dB | tt sample 5 |
-| ANT-to-RX loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.35 dB | 3.68 dB | ss_hot |
+| TX-to-ANT loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.33 dB | 3.61 dB | ss_hot |
+| TX-to-RX isolation, 2.3990 / 2.450 / 2.4827 GHz | >= 15 dB | 32.9 / 19.6 / 32.0 dB | 18.0 dB (2.450 GHz) | ff_hot |
+| TX-to-RX isolation with mismatch, 10 samples | >= 15 dB | | 19.30 dB | tt sample 6 |
+| ANT-to-RX loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.33 dB | 3.62 dB | ss_hot |
 | wake-up, en to settled loss and isolation and ready | <= 150 ns | 65.3 ns | 69.3 ns | ss_cold |
-| power-down current, equal and split supplies | <= 4 uA | | 1.08 uA | ff_hot |
-| active power from vdd and vdrv | <= 20 mW | 7.97 mW | | |
-| ANT spur from 20 mVpp at fm/64 on vdrv, worst phase | <= -35 dBc | -63.4 dBc | -51.4 dBc | ss_cold |
+| power-down current, equal and split supplies | <= 4 uA | | 1.10 uA | ff_hot |
+| active power from vdd and vdrv | <= 20 mW | 7.98 mW | | |
+| ANT spur from 20 mVpp at fm/64 on vdrv, largest line from fm/64 to 8 fm, worst phase | <= -35 dBc | -46.9 dBc (5.704 GHz) | -39.2 dBc (4.071 GHz) | ss_cold |
+| the same with vdd at 1.32 V and vdrv at 1.08 V, ss_cold and ss_hot | <= -35 dBc | | -39.3 dBc (5.704 GHz) | ss_cold |
 | clock receiver start-up to full swing and 45 to 55% duty | <= 60 ns | 11.0 ns | 15.3 ns | ss_hot |
 | phase margin of the receiver's self-bias loop | >= 45 deg | 113.1 deg | 108.8 deg | ff_hot |
 | TX-to-ANT IIP3, two tones (stretch) | >= +12 dBm | not taken | | |
-| TX-to-ANT loss, real-number model against the transistors | <= 0.5 dB | 0.055 dB | 0.084 dB | ff_hot |
+| TX-to-ANT loss, real-number model against the transistors | <= 0.5 dB | 0.056 dB | 0.082 dB | ff_hot |
 | sequencer bench around the model, failures | 0 | 0 | | Verilator |
 | sequencer reset test, unknown outputs | 0 | 0 | | Icarus |
 | sequencer setup slack, slow and fast, 5% derate | >= 0 ns | | 0.108 ns | slow |
 | sequencer hold slack, slow and fast, 5% derate | >= 0 ns | | 0.124 ns | fast |
 | routed sequencer, violations | 0 | | 0 | |
-| drawn core: DRC errors, LVS, power-down current (`signoff/rfcore.toml`) | 0, match, <= 4 uA | | 0, match, 0.49 uA | ff_hot |
+| drawn core: DRC errors, LVS, power-down current (`signoff/rfcore.toml`) | 0, match, <= 4 uA | | 0, match, 0.51 uA | ff_hot |
 
 The same run prints the figures that no row of the specification holds. The TX port is the poorly matched one
 (the datasheet's Port match).
 
 | figure | tt | worst | where |
 |---|---|---|---|
-| TX return loss at 2.45 GHz, worst carrier phase | 5.70 dB | 5.70 dB | tt |
-| TX return loss at the edge tones | 7.06, 7.04 dB | 6.96 dB | ss_hot |
-| ANT return loss at 2.45 GHz, worst carrier phase | 17.03 dB | 14.58 dB | ss_cold |
-| ANT-to-TX isolation at 2.45 GHz, worst carrier phase | 8.78 dB | 8.00 dB | ss_cold |
-| largest common-mode line at ANT and RX, fm to 8fm | -29.1, -27.2 dBm | -26.5, -24.1 dBm | ff_hot |
+| TX return loss at 2.45 GHz, worst carrier phase | 5.73 dB | 5.73 dB | tt |
+| TX return loss at the edge tones | 7.16, 7.12 dB | 7.06 dB | ff_hot |
+| ANT return loss at 2.45 GHz, worst carrier phase | 16.59 dB | 13.94 dB | ss_cold |
+| ANT-to-TX isolation at 2.45 GHz, worst carrier phase | 8.70 dB | 7.80 dB | ss_cold |
+| largest common-mode line at ANT and RX, fm to 8fm | -26.7, -24.3 dBm | -25.8, -23.0 dBm | ff_hot |
 | largest differential line at ANT and RX other than the tone | -19.2, -13.9 dBm | -18.7, -13.0 dBm | ff_hot |
-| gate rise and fall, 10 to 90%, largest difference | 2.2% | 7.4% | ff_hot |
+| gate rise and fall, 10 to 90%, largest difference | 0.8% | 8.6% | ff_hot |
 
 On the previous core (windings of 3.3 nH and the earlier drivers), the same benches on the schematic (`signoff
 sim signoff/dipring.toml ring_tx ring_rx spur pdown --schematic`, every corner) gave the core's wiring its cost.
@@ -75,20 +76,22 @@ was not repeated on the present core.
 | power-down current, 15 to 20 ns window | 1.284 uA (ff_hot) | 1.285 uA (ff_hot) |
 | wake-up at tt (`signoff sim ... wakeup --corner tt`) | 65.35 ns | 65.34 ns |
 
-Ten mismatch samples of `ring_tx` at ff_hot, the corner of the lowest centre isolation, gave 17.77 to 18.06 dB
-on the extracted core (`make ring-mismatch-fast`). The benches simulate the capacitance extraction. Magic's
-resistance extraction puts 0.576 to 0.629 ohm of wiring in series with each switch path, over the 0.5 ohm budget
-after three redraws, and `ring_tx` on that netlist reads 4.61 dB loss and 24.72 dB centre isolation at ss_hot with
-every wire resistor times 2.22, and 3.92 dB and 18.45 dB at ff_hot, centre phases only (`make
-rf-resistance`, `doc/notes/layout-rfcore.rst`).
+Ten mismatch samples of `ring_tx` at ff_hot, the corner of the lowest centre isolation, gave 17.85 to 18.13 dB on
+the extracted core (`make ring-mismatch-fast`). The benches simulate the
+capacitance extraction. Magic's resistance extraction puts 0.576 to 0.629 ohm of wiring in series with each switch
+path, over the 0.5 ohm budget after three redraws, and `ring_tx` on that netlist, with the drivers' enable gate
+still on vdrv, read 4.61 dB loss and 24.72 dB centre isolation at ss_hot with every wire resistor times 2.22, and
+3.92 dB and 18.45 dB at ff_hot, centre phases only (`make rf-resistance`, `doc/notes/layout-rfcore.rst`).
 
-The fourth carrier phase moved the worst case by at most 0.010 dB of loss (ss_hot) and 0.11 dB of isolation
-(ss_cold), with residuals up to 2.6% of |A| + |B| at RX against the 10% limit. The IIP3 stretch figure is not
-taken. The level sweep at tt on the extracted core (`make iip3-sweep`, two tones from -12 to +6 dBm a tone in 3 dB
-steps, reltol 1e-5) finds no two levels 6 dB apart at which both IM3 products rise 3 +- 0.3 dB a dB. They rise 3.2
-to 3.7 dB a dB up to -3 dBm a tone and 4.3 to 6.6 dB a dB above, and the nearest pair, -9 and -3 dBm, reads 3.32
-and 3.30 with the floor 32 dB or more under the products. The intercept read at each level falls from +32.4 dBm at
--12 dBm a tone to +19.7 dBm at +6 dBm. The `iip3` bench runs that pair and prints the same refusal. The slopes of
+The fourth carrier phase moved the worst case by at most 0.014 dB of loss (ANT to RX, ss_cold) and 0.11 dB of
+isolation (ss_hot), with residuals up to 2.5% of |A| + |B| at RX against the 10% limit. The IIP3 stretch figure is
+not taken. The level sweep at tt on the extracted core with the drivers' enable gate on vdrv (`make iip3-sweep`,
+two tones from -12 to +6 dBm a tone in 3 dB steps, reltol 1e-5) finds no two levels 6 dB apart at which both IM3
+products rise 3 +- 0.3 dB a dB. They rise 3.2 to 3.7 dB a dB up to -3 dBm a tone and 4.3 to 6.6 dB a dB above, and
+the nearest pair, -9 and -3 dBm, reads 3.32 and 3.30 with the floor 32 dB or more under the products. The
+intercept read at each level falls from +32.4 dBm at -12 dBm a tone to +19.7 dBm at +6 dBm. The `iip3` bench runs
+that pair. On the present core it reads slopes of 3.06 and 3.08 dB a dB there, but the product at bin 188 sits
+19.2 dB above the floor at -9 dBm, under the 20 dB that it asks, so it takes no intercept either. The slopes of
 2.2 to 2.4 read earlier at reltol 1e-4 came from the simulator's step control, not from the circuit (note "IM3
 slope of the intercept bench").
 
@@ -96,18 +99,24 @@ The power-down current is averaged over 40 whole periods of the running clock; t
 was made with the earlier 15 to 20 ns window, which read high (`doc/notes/pdown-window.rst`).
 
 Runs outside CI, each recorded in `doc/notes/` or the datasheet, on the present core: the crossed corners with
-`ring_tx` and `ring_rx` (`make crossed`, every row held, lowest isolation 18.06 dB at ss, 1.32 V, -20 C with
-slow passives, `doc/notes/crossed-corners.rst`), the wiring resistance of the core (`make rf-resistance`) and the
-IIP3 level sweep (`make iip3-sweep`). On the core before the switch quads were redrawn, with the same drivers,
-cells and windings: the trade of port match against isolation and its two ends on transistors (`make
-match-trade`, `make match-ends`, run on windings of 3.3 nH before the windings were chosen), the coil tolerance
-at ff_hot (`make coil-tolerance`, every case met both rows, worst isolation 17.17 dB at L +5%), the mismatched TX
-source and the tracking clock (`make source-mismatch`, `make tracking-clock`, every case met both rows) and the
-ten mismatch samples at ff_hot. On earlier cuts: mismatch of the clock chain at ss_cold and ff_hot (`make
-clock-mismatch-slow` and `-fast`, where the 12 ps I/Q timing budget is missed at ss_cold) and the power-up of the
-whole macro with en low (`make powerup`, every output low at every corner, `doc/notes/powerup.rst`). The band
-sweep, the spectrum to 10 GHz and the duty-cycle sweep are records of the real-number model (`doc/model.md`).
-`signoff/pending` lists every figure not yet met.
+`ring_tx` and `ring_rx` (`make crossed`, every row held, lowest isolation 18.26 dB at ss, 1.32 V, -20 C with slow
+passives, `doc/notes/crossed-corners.rst`), the spur, loss and isolation with the supplies split both ways at
+ss_cold and ss_hot (`signoff sim signoff/dipring.toml spur ring_tx --at vdd=1.32` and `--at vdrv=1.32`, worst spur
+-39.3 dBc and lowest isolation 17.24 dB, note "ANT spur from the driver supply's ripple"), the mismatch of the
+clock chain at ss_cold (`make clock-mismatch-slow`, where the 12 ps I/Q timing budget is missed), the ten mismatch
+samples at ff_hot, the coil tolerance at ff_hot (`make coil-tolerance`, every case met both rows, worst isolation
+17.24 dB at L +5%), the mismatched TX source and the tracking clock (`make source-mismatch`, `make
+tracking-clock`, every case met both rows), the model's records (`make model-params`, `model-band`,
+`model-spectrum`, `model-duty`), the datasheet's curves (`make datasheet-plots`), the power-up of the whole macro
+with en low (`make powerup`, every output low at every corner, `doc/notes/powerup.rst`) and the switch paths'
+wiring resistance (the `rf_path` step of `make rf-resistance`). On the core before the drivers' enable gate moved
+to vdd, with the same quads, wiring, cells and windings: `ring_tx` on the resistance extraction (`make
+rf-resistance`) and the IIP3 level sweep (`make iip3-sweep`). On the core before the switch quads were redrawn,
+with the same cells: the trade of port match against isolation and its two ends on transistors (`make
+match-trade`, `make match-ends`, run on windings of 3.3 nH before the windings were chosen). On earlier cuts:
+mismatch of the clock chain at ff_hot (`make clock-mismatch-fast`). The band sweep, the spectrum to 10 GHz and the
+duty-cycle sweep are records of the real-number model (`doc/model.md`). `signoff/pending` lists every figure not
+yet met.
 
 The datasheet is `doc/datasheet.md`, and the real-number model, its parameters and its records are described in
 `doc/model.md`.
@@ -122,7 +131,7 @@ The datasheet is `doc/datasheet.md`, and the real-number model, its parameters a
 | clk_in | in | 1.633 GHz sine (2 fm) from a 50 ohm source, 0 dBm, terminated on chip |
 | en | in | 1.2 V CMOS enable, asynchronous; must be low while the supplies ramp |
 | ready | out | high once the circulator has settled |
-| vdd | supply | 1.08 to 1.32 V for the receiver, divider and sequencer |
+| vdd | supply | 1.08 to 1.32 V for the receiver, divider, sequencer and the drivers' enable gates |
 | vdrv | supply | 1.08 to 1.32 V for the switch drivers behind the header, independent of vdd |
 | vss | ground | substrate and all returns |
 
@@ -162,7 +171,9 @@ cells' values were swept again for the trade of return loss against isolation, a
 
 The drivers' last stage gives the gates equal rise and fall times, within 10% at every corner, so that a phase
 and its complement swing their gate charge together, and the stage before it sets the overlap of the two
-(`doc/notes/drivers-balanced-edges.rst`).
+(`doc/notes/drivers-balanced-edges.rst`). Each driver's NAND enable gate runs on vdd, the supply of the phases
+that it takes, so the phases cross into vdrv at the first inverter and a ripple on vdrv moves the gate timing
+about 40% less than with the whole driver on vdrv (note "ANT spur from the driver supply's ripple").
 
 The leaf schematics are xschem files kept by hand, each size's reason beside its device, and they hold no wire
 loads, so that they are the LVS reference of the layout. The core's wiring comes from its extraction. Outside the

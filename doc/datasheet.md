@@ -35,7 +35,7 @@ with shunt capacitors at every cell end that absorb the switch parasitics.
 | clk_in | in | 1.633 GHz sine, terminated on chip in 50 ohm |
 | en | in | enable, 1.2 V CMOS, asynchronous; also clears the sequencer while low |
 | ready | out | high once loss and isolation have settled |
-| vdd | supply | receiver, divider and sequencer |
+| vdd | supply | receiver, divider, sequencer and the drivers' enable gates |
 | vdrv | supply | switch drivers, behind an on-chip header |
 | vss | ground | substrate and all returns |
 
@@ -67,36 +67,38 @@ the clock.
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
-| TX-to-ANT insertion loss | 2.45 GHz, worst carrier phase | 3.35 | 3.35 | 3.68 | dB | extracted, ring_tx |
-| TX-to-ANT insertion loss | 2.3990 GHz | 3.22 | 3.22 | 3.45 | dB | extracted, ring_tx |
-| TX-to-ANT insertion loss | 2.4827 GHz | 3.30 | 3.36 | 3.63 | dB | extracted, ring_tx |
-| ANT-to-RX insertion loss | 2.45 GHz, worst carrier phase | 3.35 | 3.35 | 3.68 | dB | extracted, ring_rx |
-| TX-to-RX isolation | 2.45 GHz, worst carrier phase | 17.93 | 19.21 | 21.62 | dB | extracted, ring_tx |
-| TX-to-RX isolation | 2.3990 GHz | 25.0 | 30.5 | 47.3 | dB | extracted, ring_tx |
-| TX-to-RX isolation | 2.4827 GHz | 24.9 | 29.8 | 44.1 | dB | extracted, ring_tx |
-| TX-to-RX isolation with mismatch | 2.45 GHz, 10 fixed-seed samples at tt and 10 at ff_hot, typ the mean at tt | 17.77 | 19.21 | 19.41 | dB | extracted, ring_tx and `make ring-mismatch-fast` |
-| ANT-to-TX isolation | 2.45 GHz, worst carrier phase | 8.00 | 8.78 | 9.80 | dB | extracted, ring_rx |
-| TX return loss | 2.45 GHz, worst carrier phase | 5.70 | 5.70 | 5.78 | dB | extracted, ring_tx |
-| TX return loss | 2.3990 and 2.4827 GHz | 6.96 | 7.04 | 7.06 | dB | extracted, ring_tx |
-| ANT return loss | 2.45 GHz, worst carrier phase | 14.58 | 17.03 | 17.80 | dB | extracted, ring_rx |
+| TX-to-ANT insertion loss | 2.45 GHz, worst carrier phase | 3.33 | 3.33 | 3.61 | dB | extracted, ring_tx |
+| TX-to-ANT insertion loss | 2.3990 GHz | 3.19 | 3.19 | 3.36 | dB | extracted, ring_tx |
+| TX-to-ANT insertion loss | 2.4827 GHz | 3.29 | 3.33 | 3.55 | dB | extracted, ring_tx |
+| ANT-to-RX insertion loss | 2.45 GHz, worst carrier phase | 3.33 | 3.33 | 3.62 | dB | extracted, ring_rx |
+| TX-to-RX isolation | 2.45 GHz, worst carrier phase | 17.99 | 19.58 | 20.69 | dB | extracted, ring_tx |
+| TX-to-RX isolation | 2.3990 GHz | 25.3 | 32.9 | 35.6 | dB | extracted, ring_tx |
+| TX-to-RX isolation | 2.4827 GHz | 25.2 | 32.0 | 37.6 | dB | extracted, ring_tx |
+| TX-to-RX isolation with mismatch | 2.45 GHz, 10 fixed-seed samples at tt and 10 at ff_hot, typ the mean at tt | 17.85 | 19.58 | 19.81 | dB | extracted, ring_tx and `make ring-mismatch-fast` |
+| ANT-to-TX isolation | 2.45 GHz, worst carrier phase | 7.80 | 8.70 | 9.75 | dB | extracted, ring_rx |
+| TX return loss | 2.45 GHz, worst carrier phase | 5.73 | 5.73 | 5.88 | dB | extracted, ring_tx |
+| TX return loss | 2.3990 and 2.4827 GHz | 7.06 | 7.12 | 7.25 | dB | extracted, ring_tx |
+| ANT return loss | 2.45 GHz, worst carrier phase | 13.94 | 16.59 | 17.61 | dB | extracted, ring_rx |
 | wake-up time | en rising to settled loss and isolation and ready | 64.0 | 65.3 | 69.3 | ns | extracted, wakeup |
 | settling time | en rising to settled loss and isolation | 46.4 | 48.9 | 53.8 | ns | extracted, wakeup |
-| active power | vdd and vdrv, circulating | 6.04 | 7.97 | 10.50 | mW | extracted, ring_tx |
-| power-down current | en low, ff_hot, worst of equal and split supplies | | | 1.08 | uA | extracted, pdown |
-| spur at ANT | 20 mVpp square at fm/64 on vdrv, worst carrier phase | -63.4 | -63.4 | -51.4 | dBc | extracted, spur |
+| active power | vdd and vdrv, circulating | 6.05 | 7.98 | 10.52 | mW | extracted, ring_tx |
+| power-down current | en low, ff_hot, worst of equal and split supplies | | | 1.10 | uA | extracted, pdown |
+| spur at ANT | 20 mVpp square at fm/64 on vdrv, largest line from fm/64 to 8fm, worst carrier phase | -52.6 | -46.9 | -39.2 | dBc | extracted, spur |
+| spur at ANT | the same, vdd 1.32 V and vdrv 1.08 V, ss_cold and ss_hot | -40.3 | | -39.3 | dBc | extracted, spur |
 | clock receiver start-up | to full swing and 45 to 55% duty | 8.6 | 11.0 | 15.3 | ns | schematic, clkrx_start |
-| duty cycle of I and Q at the switch gates | | 49.2 | 49.5 | 50.6 | % | extracted, ring_tx |
-| I-to-Q spacing at the switch gates | Tm/4 = 306.1 ps | 306.4 | 307.0 | 308.7 | ps | extracted, ring_tx |
-| gate rise and fall time at the switch gates | 10 to 90%, mean of the four gates | 62.4, 67.1 | 75.0, 73.6 | 108.1, 105.3 | ps | extracted, ring_tx |
+| duty cycle of I and Q at the switch gates | | 48.8 | 49.0 | 49.1 | % | extracted, ring_tx |
+| I-to-Q spacing at the switch gates | Tm/4 = 306.1 ps | 306.6 | 307.0 | 308.7 | ps | extracted, ring_tx |
+| gate rise and fall time at the switch gates | 10 to 90%, mean of the four gates | 61.9, 67.1 | 73.5, 73.9 | 104.1, 106.6 | ps | extracted, ring_tx |
 | switch on-resistance | one switch, gate at vdrv, 0 V across | 2.58 | 2.59 | 3.47 | ohm | extracted, model bench's block run |
 | TX-to-ANT IIP3 (stretch) | two tones at 189 and 190 fm/64, tt | | not taken | | dBm | extracted, iip3 and `make iip3-sweep` |
 
 The min and max columns are the least and greatest of the four corners; typ is tt. The gate edges are given as
-rise and fall at ff_hot, tt and ss_hot, and they differ by 7.4% at most (ff_hot). The mismatch minimum is sample 6
-of the ten at ff_hot (17.77 to 18.06 dB, `make ring-mismatch-fast` on the core before the switch quads were
-redrawn), the corner of the lowest isolation; the ten at tt read 18.98 to 19.41 dB on the present core.
+rise and fall at ff_hot, tt and ss_hot, and they differ by 8.6% at most (ff_hot). The mismatch minimum is sample 6
+of the ten at ff_hot (17.85 to 18.13 dB, `make ring-mismatch-fast`), the corner of the lowest isolation; the ten
+at tt read 19.30 to 19.81 dB.
 The power-down current is specified at ff_hot alone. The IIP3 stretch figure is not taken because no two
-levels of the two-tone sweep hold the 3 +- 0.3 dB a dB that an intercept needs (Two-tone linearity). The switch
+levels of the two-tone sweep hold the 3 +- 0.3 dB a dB that an intercept needs, and at the sign-off's pair of
+levels the lower product sits under 20 dB above the floor (Two-tone linearity). The switch
 on-resistance is given here alone,
 from the model bench's dc steps through one switch of each quad, and the other documents refer to this row.
 
@@ -115,8 +117,8 @@ of the carrier onto the carrier itself, so loss and isolation depend on the carr
 
 en must be low while vdd ramps. The sequencer has no power-on reset of its own, and a low en clears its every
 flop and holds rx_on, div_run, drv_en and ready low. The switch gates are then pulled to vss and the driver
-header is open, so the macro draws its power-down current, at most 1.08 uA at ff_hot. On the previous core the
-power-up run read 1.4 uA in the first 40 ns after a 100 ns ramp (`doc/notes/powerup.rst`). vdd and vdrv may ramp
+header is open, so the macro draws its power-down current, at most 1.10 uA at ff_hot. The power-up run reads
+1.43 uA at ff_hot in the first 40 ns after a 100 ns ramp (`doc/notes/powerup.rst`). vdd and vdrv may ramp
 in either order.
 
 ### Clock input
@@ -133,16 +135,16 @@ hardest point, and loss and isolation are the worst over carrier phase at every 
 
 | carrier, clk_in | corner | loss (dB) | isolation (dB) | source, run |
 |---|---|---|---|---|
-| 2.40 GHz, 1.600 GHz | tt | 3.33 | 19.57 | extracted, `make tracking-clock` |
-| 2.40 GHz, 1.600 GHz | ff_hot | 3.46 | 18.13 | extracted, `make tracking-clock` |
-| 2.48 GHz, 1.653 GHz | tt | 3.39 | 19.00 | extracted, `make tracking-clock` |
-| 2.48 GHz, 1.653 GHz | ff_hot | 3.36 | 17.79 | extracted, `make tracking-clock` |
+| 2.40 GHz, 1.600 GHz | tt | 3.29 | 19.91 | extracted, `make tracking-clock` |
+| 2.40 GHz, 1.600 GHz | ff_hot | 3.44 | 18.19 | extracted, `make tracking-clock` |
+| 2.48 GHz, 1.653 GHz | tt | 3.37 | 19.38 | extracted, `make tracking-clock` |
+| 2.48 GHz, 1.653 GHz | ff_hot | 3.34 | 17.87 | extracted, `make tracking-clock` |
 
 ### Port match
 
 The TX port is poorly matched. Its input is about 40 - j15 ohm differential at 2.45 GHz (the direct term of its
-reflection, 0.44, with 0.07 more from the folded image), and its return loss is 5.70 to 5.78 dB at the centre,
-worst over carrier phase, and about 7 dB at the band edges. ANT reads 14.6 to 17.8 dB. The cells' capacitors and
+reflection, 0.44, with 0.07 more from the folded image), and its return loss is 5.73 to 5.88 dB at the centre,
+worst over carrier phase, and about 7 dB at the band edges. ANT reads 13.9 to 17.6 dB. The cells' capacitors and
 windings trade this match against the centre isolation, and the windings of 3.465 nH were chosen on that trade
 for 0.26 dB more at TX and 1.8 dB more at ANT than 3.3 nH gave, at 0.76 dB of isolation
 (`doc/notes/port-match-trade.rst`). No value of the cells reaches 10 dB at TX. A transmitter
@@ -153,9 +155,9 @@ source's own resistance.
 
 | TX source, each leg | loss (dB) | isolation (dB) | return loss (dB) | power delivered at TX (dBm) | source, run |
 |---|---|---|---|---|---|
-| 50 ohm | 3.35 | 19.22 | 5.70 | -1.36 to -0.64 | extracted, ring_tx |
-| 92.86 ohm (reflects +0.3 against 50 ohm) | 4.88 | 20.43 | 3.03 | -2.98 to -1.88 | extracted, `make source-mismatch` |
-| 26.92 ohm (reflects -0.3 against 50 ohm) | 2.87 | 18.76 | 10.16 | -0.44 to -0.10 | extracted, `make source-mismatch` |
+| 50 ohm | 3.33 | 19.58 | 5.73 | -1.35 to -0.62 | extracted, ring_tx |
+| 92.86 ohm (reflects +0.3 against 50 ohm) | 4.85 | 20.76 | 3.05 | -2.97 to -1.84 | extracted, `make source-mismatch` |
+| 26.92 ohm (reflects -0.3 against 50 ohm) | 2.86 | 19.15 | 10.07 | -0.45 to -0.10 | extracted, `make source-mismatch` |
 
 A source of lower resistance than 50 ohm matches the port better, and the loss falls by 0.5 dB. The isolation
 holds either way.
@@ -170,23 +172,29 @@ the figure at tt, with the highest over the four corners and its corner in brack
 
 | line | frequency (GHz) | ANT differential (dBm) | ANT common mode (dBm) | RX differential (dBm) | RX common mode (dBm) |
 |---|---|---|---|---|---|
-| fin - 2fm | 0.817 | -20.0 (-19.7, ss_cold) | -69.0 (-68.5, ss_hot) | -14.5 (-13.9, ss_cold) | -69.3 (-67.1, ss_cold) |
-| 2 fm | 1.633 | -60.1 (-59.5, ss_hot) | -64.2 (-55.6, ss_cold) | -65.2 (-63.2, ff_hot) | -46.0 (-43.0, ss_cold) |
-| fin | 2.450 | tone | -53.7 (-53.6, ff_hot) | isolation | -52.8 (-52.6, ss_cold) |
-| 4 fm | 3.267 | -62.0 (-60.9, ss_hot) | -29.1 (-26.5, ff_hot) | -61.3 (-61.1, ss_hot) | -28.5 (-26.0, ff_hot) |
-| fin + 2fm | 4.083 | -19.7 (-19.0, ff_hot) | -63.7 (-63.3, ff_hot) | -13.9 (-13.0, ff_hot) | -57.5 (-56.4, ss_cold) |
-| 6 fm | 4.900 | -63.7 (-62.8, ss_cold) | -51.4 (-48.6, ff_hot) | -63.1 (-62.8, ff_hot) | -27.2 (-24.1, ff_hot) |
-| fin + 4fm | 5.717 | -19.2 (-18.7, ff_hot) | -71.7 (-69.4, ff_hot) | -20.2 (-20.2, tt) | -57.3 (-56.8, ff_hot) |
-| 8 fm | 6.533 | -68.5 (-67.0, ff_hot) | -34.6 (-33.2, ff_hot) | -68.2 (-68.0, ff_hot) | -29.7 (-26.5, ff_hot) |
+| fin - 2fm | 0.817 | -19.7 (-18.8, ss_cold) | -69.1 (-68.3, ss_cold) | -14.2 (-13.2, ss_cold) | -69.1 (-67.0, ss_hot) |
+| 2 fm | 1.633 | -60.8 (-60.8, tt) | -60.9 (-51.2, ss_cold) | -63.1 (-62.1, ss_cold) | -42.5 (-35.6, ss_cold) |
+| fin | 2.450 | tone | -53.6 (-53.5, ff_hot) | isolation | -52.7 (-52.6, ss_hot) |
+| 4 fm | 3.267 | -61.0 (-59.5, ss_cold) | -26.7 (-25.8, ff_hot) | -60.8 (-60.8, tt) | -26.1 (-25.2, ff_hot) |
+| fin + 2fm | 4.083 | -19.2 (-18.8, ff_hot) | -64.2 (-63.2, ff_hot) | -13.9 (-13.0, ff_hot) | -57.6 (-56.5, ss_cold) |
+| 6 fm | 4.900 | -62.9 (-61.9, ss_cold) | -50.5 (-47.7, ss_cold) | -61.7 (-61.7, tt) | -24.3 (-23.0, ff_hot) |
+| fin + 4fm | 5.717 | -19.4 (-18.7, ff_hot) | -72.0 (-69.6, ff_hot) | -20.3 (-20.1, ss_cold) | -57.8 (-56.8, ff_hot) |
+| 8 fm | 6.533 | -66.8 (-66.8, tt) | -32.0 (-32.0, tt) | -66.1 (-66.1, tt) | -27.1 (-25.5, ff_hot) |
 
 At ANT the differential lines at 0.817, 4.083 and 5.717 GHz sit 19 to 20 dB under the TX tone. The antenna path
 therefore needs a band filter for 2.40 to 2.48 GHz between ANT and the antenna, with at least the rejection that
 the reader's emission mask asks at 0.82, 4.08 and 5.72 GHz less 19 dB. At RX the same lines are 13 to 20 dB under
 the TX tone, where the receiver's own band filter takes them. The common-mode lines at 4fm, 6fm and 8fm reach
--24 to -27 dBm at ff_hot. A balun or a differential LNA rejects them by its common-mode rejection, and a port
+-23 to -26 dBm at ff_hot. A balun or a differential LNA rejects them by its common-mode rejection, and a port
 that leaves common mode open instead of terminating it in 25 ohm sees a higher common-mode voltage than these
 benches. The gate edges are equal within 10% at every corner, and what remains of these lines follows the
 overlap of each phase with its complement.
+
+A ripple on vdrv moves the drivers' delay and with it the phase of these lines, so they carry the ripple's
+sidebands, and these sidebands, not the carrier's own, are the largest spurs at ANT. The spur rows under
+Electrical characteristics read every fm/64 bin from fm/64 to 8fm that is not a multiple of fm, and at every
+corner and supply split that was run their largest line is a sideband of a line at a multiple of fm
+(note "ANT spur from the driver supply's ripple").
 
 The model gives the lines up to 10 GHz (its own record, `doc/model.md`). It has no gate feedthrough, so it shows
 none of the common-mode lines, and the table above replaces it where the two differ.
@@ -196,7 +204,8 @@ none of the common-mode lines, and the table above replaces it where the two dif
 ### Two-tone linearity
 
 Two tones at 189 and 190 of fm/64 (2.4113 and 2.4241 GHz) were driven into TX at equal levels from -12 to +6 dBm a
-tone, and the IM3 products were read at bins 188 and 191 at ANT, on the extracted core at tt (`make
+tone, and the IM3 products were read at bins 188 and 191 at ANT, on the extracted core at tt with the drivers'
+enable gate on vdrv (`make
 iip3-sweep`, reltol 1e-5, 34.6 ns of settling ahead of a 64 Tm window). The floor is what the product bins hold
 with the upper tone alone at the same level. The slope of each product is taken from the level below.
 
@@ -212,7 +221,9 @@ with the upper tone alone at the same level. The slope of each product is taken 
 
 No two levels 6 dB apart give both products a slope of 3 +- 0.3 with the products 20 dB or more above the floor,
 so no intercept is taken. The nearest pair is -9 and -3 dBm a tone, where the products rise 3.32 and 3.30 dB a
-dB, and the `iip3` bench of the sign-off runs that pair. The products rise faster than the cube of the drive at
+dB, and the `iip3` bench of the sign-off runs that pair. The sweep ran with the drivers' enable gate on vdrv. On
+the present core the `iip3` bench reads slopes of 3.06 and 3.08 dB a dB at that pair, but the product at 188 sits
+19.2 dB above the floor at -9 dBm a tone, under the 20 dB it asks, so it takes no intercept either. The products rise faster than the cube of the drive at
 every level. From -3 to +3 dBm a tone they rise 5.3 to 6.6 dB a dB while the gain moves by under 0.2 dB, and at
 0 dBm a tone each TX leg already swings to -0.36 V. Read at each level, the intercept is +32.4 dBm at -12 dBm a
 tone, +31.6 dBm at -9 dBm, +31.3 dBm at -6 dBm, +27.3 dBm at 0 dBm and +19.7 dBm at +6 dBm, so every level reads
@@ -260,14 +271,16 @@ kit's high-resistance corner to its typical values, which bounds the worst case 
 
 | extraction | corner | loss (dB) | centre isolation (dB) | run |
 |---|---|---|---|---|
-| capacitance, as signed off | ss_hot | 3.68 | 21.62 | `signoff sim signoff/dipring.toml ring_tx --corner ss_hot --samples 0 -j 1` |
-| resistance, wires x 2.22 | ss_hot | 4.61 | 24.72 | `make rf-resistance`, centre phases (layout note) |
-| capacitance, as signed off | ff_hot | 3.38 | 17.93 | `signoff sim signoff/dipring.toml ring_tx --corner ff_hot --samples 0 -j 1` |
-| resistance, typical wires | ff_hot | 3.92 | 18.45 | `make rf-resistance`, centre phases (layout note) |
+| capacitance, as signed off | ss_hot | 3.61 | 20.69 | `ring_tx` of the whole `signoff run signoff/dipring.toml` |
+| resistance, wires x 2.22 | ss_hot | 4.61 | 24.72 | `make rf-resistance`, centre phases, enable gate on vdrv (layout note) |
+| capacitance, as signed off | ff_hot | 3.37 | 17.99 | `ring_tx` of the whole `signoff run signoff/dipring.toml` |
+| resistance, typical wires | ff_hot | 3.92 | 18.45 | `make rf-resistance`, centre phases, enable gate on vdrv (layout note) |
 
-Loss and centre isolation hold their rows on the resistance extraction. Its band-edge runs were not made, because
-each takes 2.3 to 2.9 times a centre run of 20 to 39 CPU minutes; on the capacitance extraction the edges read
-25.0 and 24.9 dB at ff_hot.
+Loss and centre isolation hold their rows on the resistance extraction. Those runs were made with the drivers'
+enable gate still on vdrv and were not repeated, since each took 88 to 115 minutes; the switch paths' resistance
+was rerun on the present core and reads the same. The band-edge runs on the resistance extraction were
+not made, because each takes 2.3 to 2.9 times a centre run; on the capacitance extraction the edges read 25.3 and
+25.2 dB at ff_hot.
 
 ### Coils
 
@@ -294,7 +307,7 @@ corner of the lowest isolation, with the other coil values typical, and loss and
 every case (table below). A copper winding with Q = 15 at 27 C reaches 4.16 ohm at 70 C, inside that range.
 Combinations of these values were not run, nor a Q above 15, nor any of them at ss_hot, the corner of the highest
 loss; at ff_hot the lowest Q added 0.35 dB of loss. The isolation falls as the arm inductance rises, so the upper
-ends of lw and k leave the least margin (17.17 and 17.46 dB).
+ends of lw and k leave the least margin (17.24 and 17.53 dB).
 
 The switched branch puts TX power at fin - 2fm and fin + 2fm (0.817 and 4.083 GHz) and at fin + 4fm
 (5.717 GHz), and the benches report lines up to 8fm (6.53 GHz). `coil2` has no self-resonance, so every figure
@@ -316,14 +329,14 @@ four cells at 0.98 and 1.02 (`doc/notes/coil-tolerance.rst`).
 
 | case | change | loss_db | iso_db | iso_centre_db | iso_2399_db | iso_2483_db | return_tx_db |
 |---|---|---|---|---|---|---|---|
-| nominal | none | 3.39 | 17.93 | 17.93 | 25.00 | 24.89 | 5.78 |
-| l-plus-5 | lw 3.638 nH, every winding | 3.31 | 17.17 | 17.17 | 23.61 | 23.39 | 6.03 |
-| l-minus-5 | lw 3.292 nH, every winding | 3.52 | 18.72 | 18.72 | 26.59 | 26.64 | 5.51 |
-| k-0.65 | k = 0.65 | 3.47 | 18.41 | 18.41 | 25.92 | 25.90 | 5.62 |
-| k-0.75 | k = 0.75 | 3.32 | 17.46 | 17.46 | 24.17 | 23.99 | 5.93 |
-| arm-q-15 | 6.05 ohm a winding, arm Q = 15 | 3.74 | 18.49 | 18.49 | 25.66 | 25.59 | 5.83 |
-| cell-ar-plus-2 | lw 3.534 nH in `xcoil_ar` alone | 3.37 | 17.76 | 17.76 | 24.61 | 24.52 | 5.80 |
-| copper-70c | 4.16 ohm a winding, Q = 12.8 | 3.47 | 18.07 | 18.07 | 25.16 | 25.07 | 5.79 |
+| nominal | none | 3.37 | 17.99 | 17.99 | 25.35 | 25.25 | 5.79 |
+| l-plus-5 | lw 3.638 nH, every winding | 3.30 | 17.24 | 17.24 | 23.91 | 23.69 | 6.04 |
+| l-minus-5 | lw 3.292 nH, every winding | 3.50 | 18.79 | 18.79 | 27.02 | 27.09 | 5.52 |
+| k-0.65 | k = 0.65 | 3.46 | 18.48 | 18.48 | 26.31 | 26.30 | 5.63 |
+| k-0.75 | k = 0.75 | 3.30 | 17.53 | 17.53 | 24.51 | 24.33 | 5.94 |
+| arm-q-15 | 6.05 ohm a winding, arm Q = 15 | 3.72 | 18.55 | 18.55 | 26.02 | 25.96 | 5.84 |
+| cell-ar-plus-2 | lw 3.534 nH in `xcoil_ar` alone | 3.35 | 17.83 | 17.83 | 24.95 | 24.87 | 5.81 |
+| copper-70c | 4.16 ohm a winding, Q = 12.8 | 3.46 | 18.14 | 18.14 | 25.52 | 25.43 | 5.80 |
 
 ## Limitations
 
@@ -332,5 +345,5 @@ four cells at 0.98 and 1.02 (`doc/notes/coil-tolerance.rst`).
 - The coils are lumped models with an estimated lead capacitance of 5 fF an end; their layout is the
   integrator's.
 - The noise of the switched ring is not simulated; ngspice has no periodic noise analysis.
-- The I/Q timing budget of 12 ps is missed at ss_cold (12.55 ps mean plus three sigma, 200 samples of the clock
-  chain), with every row still met.
+- The I/Q timing budget of 12 ps is missed at ss_cold (13.04 ps mean plus three sigma, 200 samples of the clock
+  chain into the extracted core, `make clock-mismatch-slow`), with every row still met.

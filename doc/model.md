@@ -58,16 +58,17 @@ extracted core:
 
 | corner | model loss (dB) | transistor loss (dB) | il_error_db | model isolation (dB) | transistor isolation (dB) |
 |---|---|---|---|---|---|
-| tt | 3.29 | 3.35 | 0.056 | 20.27 | 19.22 |
-| ss_cold | 3.56 | 3.60 | 0.038 | 20.30 | 21.45 |
-| ss_hot | 3.63 | 3.68 | 0.048 | 20.66 | 21.65 |
-| ff_hot | 3.30 | 3.39 | 0.086 | 18.50 | 17.93 |
+| tt | 3.27 | 3.33 | 0.056 | 20.91 | 19.58 |
+| ss_cold | 3.50 | 3.53 | 0.033 | 18.66 | 20.04 |
+| ss_hot | 3.57 | 3.61 | 0.034 | 18.86 | 20.69 |
+| ff_hot | 3.29 | 3.37 | 0.082 | 18.62 | 17.99 |
 
-The centre isolation agrees less well, to 1.15 dB (ss_cold), and the model reads it low at both slow corners; no
-row holds the model to it. With the earlier drivers, whose gates fell in 60% of their rise time, the slow corners
-were 2.1 and 2.7 dB apart. The difference lies in the direct term A at RX. The model's A differs from the
+The centre isolation agrees less well, to 1.82 dB (ss_hot), and the model reads it low at both slow corners and
+high at tt and ff_hot; no row holds the model to it. With the drivers' enable gate on vdrv the largest difference
+was 1.15 dB (ss_cold). With the earlier drivers, whose gates fell in 60% of their rise time, the slow corners
+were 2.1 and 2.7 dB apart. The difference lies in the direct term A at RX. With the enable gate on vdrv, the model's A differed from the
 transistors' by nearly the same phasor at every corner, 45 to 49 dB under the TX source voltage, while the folded
-image B agrees to 0.8 dB. Most of it comes from g_table, which is taken with the gate held high and the channel
+image B agreed to 0.8 dB. Most of it comes from g_table, which is taken with the gate held high and the channel
 swept, so at an overdrive x it carries the body effect of a channel at vdrv - x. During an edge the channel sits
 near 0 V, where a switch at ss_cold conducts 15.5 mS at 0.55 V of overdrive against 5.0 mS in the table, so the
 model's switches close late and open early. On windings of 3.3 nH and the earlier drivers, given a table against
@@ -94,25 +95,25 @@ worst over carrier phase.
 
 | tone (GHz) | loss (dB) | isolation (dB) |
 |---|---|---|
-| 2.3862 | 3.14 | 37.89 |
-| 2.3990 | 3.16 | 37.75 |
-| 2.4117 | 3.18 | 37.60 |
-| 2.4245 | 3.20 | 37.43 |
-| 2.4372 | 3.22 | 37.23 |
-| 2.4500 | 3.29 | 20.27 |
-| 2.4628 | 3.26 | 36.79 |
-| 2.4755 | 3.28 | 36.54 |
-| 2.4827 | 3.30 | 36.39 |
-| 2.4883 | 3.31 | 36.27 |
-| 2.5010 | 3.33 | 35.99 |
-| 2.5138 | 3.36 | 35.69 |
+| 2.3862 | 3.11 | 45.16 |
+| 2.3990 | 3.13 | 44.91 |
+| 2.4117 | 3.15 | 44.61 |
+| 2.4245 | 3.17 | 44.27 |
+| 2.4372 | 3.19 | 43.90 |
+| 2.4500 | 3.27 | 20.91 |
+| 2.4628 | 3.23 | 43.04 |
+| 2.4755 | 3.26 | 42.56 |
+| 2.4827 | 3.27 | 42.28 |
+| 2.4883 | 3.28 | 42.05 |
+| 2.5010 | 3.31 | 41.53 |
+| 2.5138 | 3.33 | 40.98 |
 
-The model puts the band-edge isolation between 35.7 and 37.9 dB, where `ring_tx` on transistors reads 30.5 and
-29.8 dB at tt, so the model's edge isolation is not to be used as a figure of the circuit. Most of the
+The model puts the band-edge isolation between 41.0 and 45.2 dB, where `ring_tx` on transistors reads 32.9 and
+32.0 dB at tt, so the model's edge isolation is not to be used as a figure of the circuit. Most of the
 difference comes from the switch table, as at the centre (Agreement with the transistors); on windings of 3.3 nH,
 where the model read about 50 dB at the edges against 34.0 and 33.4 dB on transistors, the table against gate
 and channel voltage brought it to 36.6 and 35.8 dB. At the centre, where the folded image dominates, the two
-agree to about 1 dB at tt.
+agree to about 1.3 dB at tt.
 
 `make model-spectrum`: the lines at ANT and RX up to 10 GHz for a 0 dBm tone at 2.45 GHz, each the worst over
 carrier phase, against the available TX power. The products of the switched branch sit at fin +- 2fm and
@@ -120,38 +121,38 @@ fin +- 4fm; fin - 4fm is -fm and lands on the same line as fin - 2fm.
 
 | line | frequency (GHz) | ANT (dBc) | RX (dBc) |
 |---|---|---|---|
-| fin - 2fm and fin - 4fm | 0.817 | -19.4 | -14.0 |
-| 2 fm | 1.633 | -60.3 | -53.1 |
-| fin | 2.450 | -3.2 | -20.3 |
-| 4 fm | 3.267 | -57.2 | -52.2 |
-| fin + 2fm | 4.083 | -18.5 | -13.9 |
-| 6 fm | 4.900 | -55.3 | -50.7 |
-| fin + 4fm | 5.717 | -19.7 | -20.4 |
-| 8 fm | 6.533 | -58.8 | -53.6 |
-| fin + 6fm | 7.350 | -30.2 | -28.9 |
-| 10 fm | 8.167 | -54.2 | -51.1 |
-| fin + 8fm | 8.983 | -29.2 | -27.0 |
-| 12 fm | 9.800 | -55.3 | -52.8 |
+| fin - 2fm and fin - 4fm | 0.817 | -19.2 | -13.7 |
+| 2 fm | 1.633 | -58.7 | -50.8 |
+| fin | 2.450 | -3.2 | -20.9 |
+| 4 fm | 3.267 | -55.0 | -50.0 |
+| fin + 2fm | 4.083 | -18.1 | -14.0 |
+| 6 fm | 4.900 | -53.7 | -48.9 |
+| fin + 4fm | 5.717 | -20.1 | -20.4 |
+| 8 fm | 6.533 | -56.8 | -51.1 |
+| fin + 6fm | 7.350 | -30.6 | -28.5 |
+| 10 fm | 8.167 | -52.4 | -49.3 |
+| fin + 8fm | 8.983 | -29.6 | -27.1 |
+| 12 fm | 9.800 | -53.5 | -50.9 |
 
 `make model-duty`: loss and isolation at 2.45 GHz, worst over carrier phase, with the duty cycle of I and Q set
 from 45 to 55% and each complement sharing its phase's edges, as the divider's outputs do.
 
 | duty of I and Q (%) | loss (dB) | isolation (dB) |
 |---|---|---|
-| 45 | 3.43 | 22.70 |
-| 46 | 3.39 | 21.79 |
-| 47 | 3.35 | 21.04 |
-| 48 | 3.33 | 20.48 |
-| 49 | 3.31 | 20.15 |
-| 50 | 3.31 | 20.04 |
-| 51 | 3.31 | 20.16 |
-| 52 | 3.33 | 20.49 |
-| 53 | 3.35 | 21.02 |
-| 54 | 3.39 | 21.77 |
-| 55 | 3.44 | 22.69 |
+| 45 | 3.44 | 22.66 |
+| 46 | 3.39 | 21.75 |
+| 47 | 3.36 | 20.99 |
+| 48 | 3.33 | 20.44 |
+| 49 | 3.32 | 20.11 |
+| 50 | 3.31 | 20.00 |
+| 51 | 3.31 | 20.12 |
+| 52 | 3.33 | 20.45 |
+| 53 | 3.36 | 20.98 |
+| 54 | 3.40 | 21.73 |
+| 55 | 3.44 | 22.66 |
 
 A duty error costs loss and, in this model, raises the centre isolation slightly. The clock chain holds the
-duty to 49.3 to 51.1% over the corners (the model bench's `duty_i_pct` and `duty_q_pct`).
+duty to 49.1 to 49.5% over the corners (the model bench's `duty_i_pct` and `duty_q_pct`).
 
 `make match-trade`: the trade of port match against isolation. The model bench runs at tt and ff_hot for their
 parameters, and each point of a grid adds a change of every cell's cross capacitance, end shunts and windings to
