@@ -47,10 +47,10 @@ every tx, rx, s1 and s2 leg. Every node but s2_n is over the 20 fF budget of wir
 unbalanced by up to 21 fF between their legs. Each quad also couples its a and b nets by 126 to 128 fF of wiring
 (the Metal3 combs and the plates over them), as on the previous core, in parallel with the open switches.
 
-The added capacitance costs nothing that the runs resolve. On the capacitance extraction of this core ``ring_tx``
-reads 3.68 dB loss and 21.62 dB centre isolation at ss_hot and 3.38 dB and 17.93 dB at ff_hot, and 3.35 and 3.60 dB
-with 19.21 and 21.43 dB at tt and ss_cold (``signoff sim signoff/dipring.toml ring_tx --corner tt,ss_cold --samples
-0 -j 2``); ``ring_rx`` reads 3.68 dB receive loss at ss_hot (``signoff sim signoff/dipring.toml ring_rx --corner
+The added capacitance costs nothing that the runs resolve. On the capacitance extraction of this core, with the
+drivers' enable gate still on vdrv, ``ring_tx`` read 3.68 dB loss and 21.62 dB centre isolation at ss_hot and
+3.38 dB and 17.93 dB at ff_hot, and 3.35 and 3.60 dB with 19.21 and 21.43 dB at tt and ss_cold (``signoff sim signoff/dipring.toml ring_tx --corner tt,ss_cold --samples
+0 -j 2``); ``ring_rx`` read 3.68 dB receive loss at ss_hot (``signoff sim signoff/dipring.toml ring_rx --corner
 ss_hot --samples 0 -j 1``). The greatest losses and the lowest isolation over the corners on the previous core were
 3.68 dB, 3.67 dB and 17.93 dB. The shunt capacitors of the cells were therefore not retuned.
 
@@ -179,7 +179,9 @@ rf-resistance-edges`` the whole bench. The stepped centre runs of ``make rf-resi
 separate runs, in 88 and 115 minutes of wall time beside other runs. The capacitance-extraction runs are ``signoff sim
 signoff/dipring.toml ring_tx --corner ss_hot --samples 0 -j 1 --out build/signoff/c-ring-ss-hot`` and the same at
 ff_hot. In the table the isolation is at the centre, the edges are the two band-edge tones, and the gate edges are
-the mean rise and fall at the driver outputs.
+the mean rise and fall at the driver outputs. Every run of the table was made with the drivers' enable gate on
+vdrv. With the gate on vdd the capacitance extraction reads 3.61 dB and 20.69 dB at ss_hot and 3.37 dB and
+17.99 dB at ff_hot in the whole sign-off run, and the resistance extraction's ``ring_tx`` was not run again.
 
 =================================  ========  =============  ============  ======================  =========
 extraction, corner                 loss, dB  isolation, dB  edges, dB     gate edges, ps          power, mW

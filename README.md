@@ -167,7 +167,7 @@ worst-phase isolation at 2.45 GHz. That tuning left the TX port matched to only 
 cells' values were swept again for the trade of return loss against isolation, and the windings were raised to
 3.465 nH (5.89 nH an arm), which costs 0.76 dB of isolation at ff_hot for 0.26 dB at TX and 1.8 dB at ANT
 (`doc/notes/port-match-trade.rst`). The centre isolation is the hard point of the design; the band edges sit
-7 dB or more above it (ff_hot: 24.9 dB at the edges, 17.9 dB at the centre).
+7 dB or more above it (ff_hot: 25.2 dB at the edges, 18.0 dB at the centre).
 
 The drivers' last stage gives the gates equal rise and fall times, within 10% at every corner, so that a phase
 and its complement swing their gate charge together, and the stage before it sets the overlap of the two
