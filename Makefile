@@ -61,6 +61,7 @@ main: build
 
 test: build
 	$(PYTHON) -m pytest -q tests
+	$(KLAYOUT_PYTHON) layout/wide_space.py $(CORE_GDS)
 	$(MAKE) seq-test
 
 clock-corners: build

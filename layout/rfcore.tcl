@@ -63,10 +63,11 @@ proc draw_half {} {
 }
 
 # switch quad: rows M1 M3 M2 M4 over M4 M2 M3 M1, drains (a side) outward, sources (b side) to the middle;
-# a_p stays on TopMetal2 and a_n on TopMetal1 up to its pin, so the two cross without a bridge
+# a_p stays on TopMetal2 and a_n on TopMetal1 up to its pin, so the two cross without a bridge;
+# the b buses are 5.5 um wide over a 58 um run, so they stand 5 um apart (TM2.bR)
 set quad {
     row 9.0 cell 13.78 half_x 6.22 tm1_x 6.07 tie 6.84 drain 16.0 band 8.0 strip 6.0
-    b_in 1.0 b_out 8.0 gate_in 0.6 right 31.0
+    b_in 2.5 b_out 8.0 gate_in 0.6 right 31.0
 }
 proc draw_quad {} {
     global quad switch
@@ -887,11 +888,13 @@ proc draw_rfcore {drivers} {
     set ap [expr {$quad_x + 1.5 * [dict get $quad cell] + [dict get $quad tm1_x] + 2}]
     set ap2 [expr {$ap + [dict get $quad strip]}]
     set an [expr {$ap2 + 2}]
+    # the tx link runs 1.6 um below its lattice line and 3 um into it, 5 um clear of the 8 um a_p band above (TM2.bR)
     foreach s {1 -1} p {rx_p tx_p} n {rx_n tx_n} {
-        set y_p [expr {$s > 0 ? -6.7 : 12.3}]
+        set y_p [expr {$s > 0 ? -6.7 : 10.7}]
         set y_n [expr {$s > 0 ? 1.8 : -17.2}]
+        set into [expr {$s > 0 ? 87 : 84}]
         side m7 $s $ap [expr {$ym + $y_p}] $ap2 [expr {$yq - $half}]
-        side m7 $s $ap2 [expr {$ym + $y_p}] 87 [expr {$ym + $y_p + 4.9}]
+        side m7 $s $ap2 [expr {$ym + $y_p}] $into [expr {$ym + $y_p + 4.9}]
         side m6 $s $edge [expr {$ym + $y_n}] $an [expr {$yq - [dict get $quad drain]}]
         side m6 $s $edge [expr {$ym + $y_n}] 87.5 [expr {$ym + $y_n + 4.9}]
         side via6 $s 89.5 [expr {$ym + $y_n}] 87.5 [expr {$ym + $y_n + 4.9}]

@@ -1,0 +1,15 @@
+Wide TopMetal2 lines too close over long runs
+=============================================
+
+The kit's rule TM2.bR (SG13G2 Layout Rules, section 5.25) keeps two TopMetal2 lines 5.0 um apart where one of
+them is wider than 5.0 um and they run side by side for more than 50 um. The core broke it in three places: each
+quad's b_p and b_n buses, 7 um wide and 2 um apart over 65.7 um, and the tx link along the middle row, 4.9 um
+wide and 3.46 um under the right quad's 8 um a_p band over 55.5 um. The kit's KLayout deck runs TM2.bR among its
+recommended rules, and signoff runs them, but the deck measures it as a separation between the metal and its own
+wide part with shielding on, so the wide line's own edge hides the line facing it and the deck reports nothing.
+
+Fix: the b buses run from 2.5 to 8.0 um off the quad's centre line, 5.5 um wide and 5.0 um apart, with their
+TopVia2 rows over the same span; the tx link runs 1.6 um lower, 5.06 um under the band, and reaches 3 um into its
+lattice line so that it joins the line over its whole width. ``layout/wide_space.py`` measures TM2.bR without
+shielding and ``make test`` runs it on the core; on the old core it finds the three pairs and on the present core
+none.

@@ -199,8 +199,10 @@ Magic extracts every gate finger as a device of its own (782 in the core). `layo
 transistor's parallel fingers into one instance with their finger count and summed junction areas and keeps
 every extracted capacitor, which gives the 63 transistors of the schematic. `signoff/rfcore.toml` checks DRC,
 LVS, that joined netlist against the schematic and Magic's capacitance, and the core's power-down current, and
-`signoff/dipring.toml` simulates the same netlist in every bench. `doc/notes/layout-rfcore.rst` records the
-wiring resistance and capacitance of the ring nodes.
+`signoff/dipring.toml` simulates the same netlist in every bench. The kit's deck misses two wide TopMetal2 lines
+that face each other in its rule TM2.bR (5 um between lines over 50 um long where one is wider than 5 um), so
+`layout/wide_space.py` measures that rule on the core in `make test` (`doc/notes/layout-wide-topmetal2-spacing.rst`).
+`doc/notes/layout-rfcore.rst` records the wiring resistance and capacitance of the ring nodes.
 
 ## Interface rules
 
@@ -288,7 +290,7 @@ Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Python 3 and t
 | `make` | builds everything from source, then runs the circulator on the extracted core at the typical corner and prints its loss and isolation (about 12 s to build, then about 5 CPU minutes) |
 | `make build` | the leaf netlists, the sequencer's co-simulation image and kit-cell netlist, the core's layout, its extraction and the joined netlist, and the model's Verilator build |
 | `make layout` | the core's GDS in `build/layout/rfcore.gds` |
-| `make test` | the measurement's and the finger joining's unit tests and the sequencer's Icarus tests |
+| `make test` | the measurement's, the finger joining's and the layout checks' unit tests, the sequencer's Icarus tests, and TM2.bR on the core |
 | `make clock-corners` | the clock chain's gate crossings and overlaps at every corner |
 | `make clock-mismatch`, `clock-mismatch-slow`, `clock-mismatch-fast` | 200 mismatch samples of the clock chain at tt, ss_cold and ff_hot |
 | `make ring-mismatch-fast` | ten mismatch samples of `ring_tx` at ff_hot |
