@@ -266,15 +266,17 @@ Review of the signed-off single-path macro
      - ``make rf-resistance`` runs ``ring_tx``'s centre on the resistance extraction at ss_hot, every wire resistor
        times 2.22 for the kit's high-resistance corner, and at ff_hot, and ``ring_nodes`` locates the
        rest of the loss in the lattice capacitors' wiring; the datasheet quotes both beside the capacitance-only
-       figures. Three redraws left every switch path over 0.5 ohm (0.576 to 0.629 ohm kept).
+       figures. Three redraws left every switch path over 0.5 ohm (0.576 to 0.629 ohm kept), and 0.598 to
+       0.661 ohm once TM2.bR set the source buses 5 um apart.
      - ``make rf-resistance``, recorded in ``doc/notes/layout-rfcore.rst``; open: ``rf_path_resistance`` in
        ``signoff/pending``.
    * - F5
      - The model's parameter files read Ib's fall edge as 765 ps at ss_cold and 539 ps at ss_hot.
      - Edges cut by the record's ends are dropped. The capacitance across a closed switch was also corrected.
        The model's isolation stayed 2.1 and 2.7 dB off the transistors' at the slow corners with the earlier
-       drivers, and is 1.15 dB (ss_cold) and 0.99 dB (ss_hot) off with the present ones, from the switch
-       conductance table's body effect near threshold (the real-number model's description).
+       drivers, 1.15 dB (ss_cold) and 0.99 dB (ss_hot) off with their enable gate on vdrv, and is up to 1.82 dB
+       (ss_hot) off on the present core, from the switch conductance table's body effect near threshold (the
+       real-number model's description).
      - ``tests/test_model_parameters.py`` with an edge on the cut; the ``model`` bench at every corner.
    * - F6
      - The datasheet's minimum isolation with mismatch quoted the tt samples alone.
@@ -361,3 +363,9 @@ Minor findings after sign-off
      - The spur rows counted carrier sidebands alone; the README gave the core 202.6 um high.
      - Rows from the every-bin figure; 208.6 um.
      - ``spur`` in CI.
+   * - P3
+     - TM2.bR: each quad's source buses, 7 um wide, 2 um apart over 65.7 um, and the tx link 3.46 um under an
+       8 um band over 55.5 um; the kit's deck, with shielding, reports none.
+     - Buses 5.5 um wide and 5 um apart; the tx link 1.6 um lower.
+     - ``layout/wide_space.py`` on the core in ``make test``, with unit cases in ``tests/test_wide_space.py``;
+       note "Wide TopMetal2 lines too close over long runs".

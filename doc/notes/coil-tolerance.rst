@@ -7,7 +7,7 @@ ff_hot (1.32 V, 70 C), the corner of the lowest centre isolation. ``make coil-to
 and the case's ``--at`` parameter, each into its own folder ``build/signoff/coil-tolerance-CASE``. The core is
 Magic's capacitance extraction with the fingers joined (``build/layout/rfcore_joined.spice``), the receiver and
 divider are transistors from their schematics, the sequencer runs as RTL in co-simulation, and the coils are the
-lumped ``coil2`` model with 5 fF leads. The eight runs took about 9 minutes on four cores beside other runs.
+lumped ``coil2`` model with 5 fF leads. The eight runs took about 8 minutes on four cores beside other runs.
 
 Each case changes one parameter of ``spice/ring.spice``, whose defaults give the nominal netlist.
 ``coil_l_scale`` scales every winding, ``coil_l_scale_ta``, ``coil_l_scale_ar``, ``coil_l_scale_a`` and
@@ -18,7 +18,7 @@ nominal included, uses the resistance that gives a winding Q = 15 (3.56 ohm at 3
 raises it by 1 + k = 1.7 to 6.05 ohm, a winding Q of 8.8, so that a differentially driven arm has Q = 15.
 
 The figures below are from the present core (windings of 3.465 nH, drivers with equal gate edges and their enable
-gate on vdd); the TX return loss is the worst over carrier phase at the centre.
+gate on vdd, source buses 5 um apart); the TX return loss is the worst over carrier phase at the centre.
 
 .. list-table::
    :header-rows: 1
@@ -34,75 +34,76 @@ gate on vdd); the TX return loss is the worst over carrier phase at the centre.
    * - ``nominal``
      - none
      - 3.37
-     - 17.99
-     - 17.99
-     - 25.35
-     - 25.25
+     - 18.00
+     - 18.00
+     - 25.37
+     - 25.27
      - 5.79
    * - ``l-plus-5``
      - every winding 3.638 nH
      - 3.30
      - 17.24
      - 17.24
-     - 23.91
-     - 23.69
+     - 23.93
+     - 23.71
      - 6.04
    * - ``l-minus-5``
      - every winding 3.292 nH
      - 3.50
-     - 18.79
-     - 18.79
-     - 27.02
-     - 27.09
+     - 18.80
+     - 18.80
+     - 27.05
+     - 27.12
      - 5.52
    * - ``k-0.65``
      - k = 0.65
      - 3.46
-     - 18.48
-     - 18.48
-     - 26.31
-     - 26.30
-     - 5.63
+     - 18.49
+     - 18.49
+     - 26.33
+     - 26.33
+     - 5.64
    * - ``k-0.75``
      - k = 0.75
      - 3.30
      - 17.53
      - 17.53
-     - 24.51
-     - 24.33
+     - 24.53
+     - 24.35
      - 5.94
    * - ``arm-q-15``
      - every winding 6.05 ohm
      - 3.72
-     - 18.55
-     - 18.55
-     - 26.02
-     - 25.96
+     - 18.56
+     - 18.56
+     - 26.04
+     - 25.98
      - 5.84
    * - ``cell-ar-plus-2``
      - ``xcoil_ar`` 3.534 nH
      - 3.35
      - 17.83
      - 17.83
-     - 24.95
-     - 24.87
+     - 24.97
+     - 24.90
      - 5.81
    * - ``copper-70c``
      - every winding 4.16 ohm
-     - 3.46
+     - 3.45
      - 18.14
      - 18.14
-     - 25.52
-     - 25.43
+     - 25.54
+     - 25.45
      - 5.80
 
 Every case met both rows (loss of 6.0 dB or less, isolation of 15 dB or more), and none missed. The nominal run
-reads 17.99 dB at the centre, as ``ring_tx`` at ff_hot does in the whole sign-off run, so the added parameters
+reads 18.00 dB at the centre, as ``ring_tx`` at ff_hot does in the whole sign-off run, so the added parameters
 leave the netlist unchanged. The isolation is lowest at the centre in every case. A larger arm inductance (L +5%
-or k = 0.75) lowers it most, by 0.75 dB at L +5%, to 17.24 dB. A lower Q raises the isolation and costs loss,
+or k = 0.75) lowers it most, by 0.76 dB at L +5%, to 17.24 dB. A lower Q raises the isolation and costs loss,
 0.35 dB at an arm Q of 15. Loss was run at ff_hot alone, and its own worst corner, ss_hot, was not run with these
 cases. The first run of the same cases, on windings of 3.3 nH and the earlier drivers, read 17.99 to 19.53 dB,
-and a run with the enable gate still on vdrv 17.17 to 18.72 dB, and both met every row as well.
+a run with the enable gate still on vdrv 17.17 to 18.72 dB, and a run with the source buses 7 um wide and 2 um
+apart 17.24 to 18.79 dB, and all three met every row as well.
 
 The offset cell was chosen on windings of 3.3 nH and the earlier drivers by running each cell at 0.98 and 1.02 of
 its inductance, with ``signoff sim

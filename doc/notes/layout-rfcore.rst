@@ -33,12 +33,12 @@ with the node names after ``make extraction``:
 ======  =========  =========  =====================
 node    p leg, fF  n leg, fF  previous core, fF
 ======  =========  =========  =====================
-tx      36.6       57.9       37.2 and 54.4
-rx      37.7       49.8       37.7 and 46.0
+tx      37.2       57.9       37.2 and 54.4
+rx      37.8       49.8       37.7 and 46.0
 ant     26.6       28.9       26.4 and 28.3
 m       22.5       25.3       22.1 and 24.9
-s1      23.7       22.8       20.2 and 19.3
-s2      21.1       16.2       17.4 and 12.9
+s1      23.6       22.7       20.2 and 19.3
+s2      21.0       16.2       17.4 and 12.9
 ======  =========  =========  =====================
 
 About 19 fF of the tx and rx figures is the quad's own drain blocks, and the rest is the TopMetal1 runs of a_n and
@@ -58,13 +58,14 @@ Gate routes
 -----------
 
 The I and Q driver chains are mirror images. The extracted gate nets, each the sum of Magic's capacitances on the
-net (``layout/net_caps.py``, total), are gi 178.17 fF and gq 177.65 fF (0.29% apart), gib 183.99 fF and gqb
-183.73 fF (0.14%), against the 2% budget. The drivers of balanced edges (``drivers-balanced-edges.rst``) keep the
+net (``layout/net_caps.py``, total), are gi 178.15 fF and gq 177.61 fF (0.30% apart), gib 183.96 fF and gqb
+183.69 fF (0.15%), against the 2% budget. The drivers of balanced edges (``drivers-balanced-edges.rst``) keep the
 chain's width, because the five PMOS fingers added to the last stage equal the five NMOS fingers taken from it.
 Each chain's NAND takes its PMOS sources and guard ring from the chain's vdd line, which rises on Metal4 beside the
 vdrv_sw bus from the enable inverter, and its source strap crosses under the bus on Metal3. With that change the
-gate nets and the ring nodes kept their capacitances to 0.01 fF and the switch paths the resistances below
-(``rf_path`` at ss_hot, rerun on the present core).
+gate nets and the ring nodes kept their capacitances to 0.01 fF and the switch paths their resistances. Setting
+the quads' source buses 5 um apart (note "Wide TopMetal2 lines too close over long runs") moved the gate nets by
+0.04 fF or less and the ring nodes by up to 0.5 fF to vss.
 
 Switch-path resistance
 ----------------------
@@ -78,14 +79,14 @@ path, against the budget of 0.5 ohm a path, on an on-resistance of 3.49 ohm:
 ===========  =======  =======
 path         tx, ohm  rx, ohm
 ===========  =======  =======
-straight p   0.588    0.591
-straight n   0.620    0.620
-cross p      0.626    0.629
-cross n      0.576    0.576
+straight p   0.610    0.612
+straight n   0.652    0.652
+cross p      0.658    0.661
+cross n      0.599    0.598
 ===========  =======  =======
 
-Every path is still over the budget. Three redraws were measured, each by ``rf_path`` on its own resistance
-extraction:
+Every path is over the budget. Three redraws were measured, each by ``rf_path`` on its own resistance
+extraction, before TM2.bR narrowed the source buses (below):
 
 =============================================================================  ==============
 layout                                                                         paths, ohm
@@ -100,23 +101,27 @@ Metal3 combs; rows 12 um from the centre line
 TopMetal1 under them where the lattice links leave room
 =============================================================================  ==============
 
-The core keeps the first redraw. The third reads 0.008 ohm less on the worst path but puts 6 to 10 fF more on
-tx_n, rx_n, s1 and s2. The second read higher because Via2 on half a stripe has half the cuts, while a
+The core keeps the first redraw. The third read 0.008 ohm less on the worst path but put 6 to 10 fF more on
+tx_n, rx_n, s1 and s2. The rule TM2.bR then moved the first redraw's source buses 5 um apart, each 5.5 um wide
+with TopVia2 cuts over 5.5 um of each column in place of 7 um, which gives the table above. Buses that kept 7 um
+over their own columns and 5.5 um between them read 0.579 to 0.642 ohm (``rf_path`` on that layout's resistance
+extraction) and were not kept: they face each other 3.5 um apart over 50 um, broken only by two 1.64 um stretches
+at 5 um, which meets the rule's letter by its breaks and not its intent. The second read higher because Via2 on half a stripe has half the cuts, while a
 full-length Via2 under a Metal3 tooth also reaches the Via3 band at the tooth's end.
 
 The floor lies in the stripes. Each source or drain stripe of a switch has 14 diffusion contacts and 11 Via1 cuts
 from the kit's generator and 11 Via2 cuts of the quad, 2.85 ohm at the kit's typical values (17 ohm a contact,
 9 ohm a via cut). The 24 stripes on each side of a switch make that 0.12 ohm, so 0.24 ohm of each path lies below
 Metal3 before any run is counted, and Magic's network puts 3.41 ohm on each stripe (0.28 ohm a path). The
-remaining 0.30 to 0.35 ohm is spread over the source buses and their TopVia2 cuts, the s risers, the drain bands
+remaining 0.32 to 0.38 ohm is spread over the source buses and their TopVia2 cuts, the s risers, the drain bands
 and strips, the Metal3 to Metal5 plates with their vias, and the 13 um from each tx and rx pin at the core's edge
 to its strip, none of them over about 0.06 ohm. The floor is fixed by the schematic's 48 fingers of 5 um and the
-kit's cut sizes, so meeting the budget would take the part above Metal3 under 0.22 ohm, about a third off every
-piece at once.
+kit's cut sizes, so meeting the budget would take the part above Metal3 under 0.22 ohm, about two fifths off
+every piece at once.
 
 In the real-number model at tt (``tests/cases/model_tt.params``, each ``switch_scale`` set to 2.59 / (2.59 + R),
 four carrier phases through ``model.records.centre``), 0.576 to 0.629 ohm in series with every switch raises the
-loss by 0.057 to 0.062 dB against 3.294 dB, and 0.68 ohm by 0.067 dB. The part of the budget that is missed is
+loss by 0.057 to 0.062 dB against 3.294 dB, and 0.68 ohm, above the present 0.661 ohm, by 0.067 dB. The part of the budget that is missed is
 therefore worth about 0.01 dB of loss.
 
 Ring-node wiring
@@ -134,12 +139,12 @@ C)^2, follows:
 ====  ============  =====  ======  ============  =====  ======
 node  p leg dG, uS  C, pF  R, ohm  n leg dG, uS  C, pF  R, ohm
 ====  ============  =====  ======  ============  =====  ======
-tx    499           1.63   0.79    755           1.65   1.17
-rx    520           1.63   0.82    694           1.64   1.08
+tx    500           1.63   0.79    755           1.65   1.17
+rx    521           1.63   0.82    695           1.64   1.09
 ant   1139          1.93   1.29    868           1.93   0.98
-m     680           1.93   0.77    1022          1.93   1.16
-s1    691           1.61   1.13    469           1.61   0.77
-s2    676           1.61   1.10    439           1.60   0.72
+m     681           1.93   0.77    1022          1.93   1.16
+s1    690           1.60   1.13    472           1.60   0.78
+s2    682           1.61   1.12    440           1.60   0.73
 ====  ============  =====  ======  ============  =====  ======
 
 Every node sees 0.7 to 1.3 ohm in series with about 1.6 to 1.9 pF of lattice and switch capacitance, more than each
@@ -180,8 +185,9 @@ separate runs, in 88 and 115 minutes of wall time beside other runs. The capacit
 signoff/dipring.toml ring_tx --corner ss_hot --samples 0 -j 1 --out build/signoff/c-ring-ss-hot`` and the same at
 ff_hot. In the table the isolation is at the centre, the edges are the two band-edge tones, and the gate edges are
 the mean rise and fall at the driver outputs. Every run of the table was made with the drivers' enable gate on
-vdrv. With the gate on vdd the capacitance extraction reads 3.61 dB and 20.69 dB at ss_hot and 3.37 dB and
-17.99 dB at ff_hot in the whole sign-off run, and the resistance extraction's ``ring_tx`` was not run again.
+vdrv and the source buses 7 um wide and 2 um apart. On the present core the capacitance extraction reads 3.61 dB
+and 20.65 dB at ss_hot and 3.37 dB and 18.00 dB at ff_hot in the whole sign-off run, and the resistance
+extraction's ``ring_tx`` was not run again.
 
 =================================  ========  =============  ============  ======================  =========
 extraction, corner                 loss, dB  isolation, dB  edges, dB     gate edges, ps          power, mW

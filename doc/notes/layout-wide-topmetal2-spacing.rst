@@ -12,4 +12,6 @@ Fix: the b buses run from 2.5 to 8.0 um off the quad's centre line, 5.5 um wide 
 TopVia2 rows over the same span; the tx link runs 1.6 um lower, 5.06 um under the band, and reaches 3 um into its
 lattice line so that it joins the line over its whole width. ``layout/wide_space.py`` measures TM2.bR without
 shielding and ``make test`` runs it on the core; on the old core it finds the three pairs and on the present core
-none.
+none. The narrower buses have fewer TopVia2 cuts, and the wiring in series with each switch path rose from 0.576 to
+0.629 ohm to 0.598 to 0.661 ohm (``rf_path`` at ss_hot on each core's resistance extraction), which the model puts
+at under 0.01 dB of loss (note "The drawn RF core").

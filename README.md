@@ -30,8 +30,8 @@ not among them. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_ho
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
 | TX-to-ANT loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.33 dB | 3.61 dB | ss_hot |
-| TX-to-RX isolation, 2.3990 / 2.450 / 2.4827 GHz | >= 15 dB | 32.9 / 19.6 / 32.0 dB | 18.0 dB (2.450 GHz) | ff_hot |
-| TX-to-RX isolation with mismatch, 10 samples | >= 15 dB | | 19.30 dB | tt sample 6 |
+| TX-to-RX isolation, 2.3990 / 2.450 / 2.4827 GHz | >= 15 dB | 32.9 / 19.6 / 32.1 dB | 18.0 dB (2.450 GHz) | ff_hot |
+| TX-to-RX isolation with mismatch, 10 samples | >= 15 dB | | 19.31 dB | tt sample 6 |
 | ANT-to-RX loss at 2.45 GHz, worst carrier phase | <= 6.0 dB | 3.33 dB | 3.62 dB | ss_hot |
 | wake-up, en to settled loss and isolation and ready | <= 150 ns | 65.3 ns | 69.3 ns | ss_cold |
 | power-down current, equal and split supplies | <= 4 uA | | 1.10 uA | ff_hot |
@@ -41,7 +41,7 @@ not among them. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_ho
 | clock receiver start-up to full swing and 45 to 55% duty | <= 60 ns | 11.0 ns | 15.3 ns | ss_hot |
 | phase margin of the receiver's self-bias loop | >= 45 deg | 113.1 deg | 108.8 deg | ff_hot |
 | TX-to-ANT IIP3, two tones (stretch) | >= +12 dBm | not taken | | |
-| TX-to-ANT loss, real-number model against the transistors | <= 0.5 dB | 0.056 dB | 0.082 dB | ff_hot |
+| TX-to-ANT loss, real-number model against the transistors | <= 0.5 dB | 0.057 dB | 0.083 dB | ff_hot |
 | sequencer bench around the model, failures | 0 | 0 | | Verilator |
 | sequencer reset test, unknown outputs | 0 | 0 | | Icarus |
 | sequencer setup slack, slow and fast, 5% derate | >= 0 ns | | 0.108 ns | slow |
@@ -54,13 +54,13 @@ The same run prints the figures that no row of the specification holds. The TX p
 
 | figure | tt | worst | where |
 |---|---|---|---|
-| TX return loss at 2.45 GHz, worst carrier phase | 5.73 dB | 5.73 dB | tt |
-| TX return loss at the edge tones | 7.16, 7.12 dB | 7.06 dB | ff_hot |
-| ANT return loss at 2.45 GHz, worst carrier phase | 16.59 dB | 13.94 dB | ss_cold |
-| ANT-to-TX isolation at 2.45 GHz, worst carrier phase | 8.70 dB | 7.80 dB | ss_cold |
-| largest common-mode line at ANT and RX, fm to 8fm | -26.7, -24.3 dBm | -25.8, -23.0 dBm | ff_hot |
-| largest differential line at ANT and RX other than the tone | -19.2, -13.9 dBm | -18.7, -13.0 dBm | ff_hot |
-| gate rise and fall, 10 to 90%, largest difference | 0.8% | 8.6% | ff_hot |
+| TX return loss at 2.45 GHz, worst carrier phase | 5.74 dB | 5.74 dB | tt |
+| TX return loss at the edge tones | 7.17, 7.12 dB | 7.07 dB | ff_hot |
+| ANT return loss at 2.45 GHz, worst carrier phase | 16.58 dB | 13.93 dB | ss_cold |
+| ANT-to-TX isolation at 2.45 GHz, worst carrier phase | 8.71 dB | 7.80 dB | ss_cold |
+| largest common-mode line at ANT and RX, fm to 8fm | -26.8, -24.3 dBm | -25.8, -23.0 dBm | ff_hot |
+| largest differential line at ANT and RX other than the tone | -19.2, -13.8 dBm | -18.7, -13.0 dBm | ff_hot |
+| gate rise and fall, 10 to 90%, largest difference | 0.8% | 8.65% | ff_hot |
 
 On the previous core (windings of 3.3 nH and the earlier drivers), the same benches on the schematic (`signoff
 sim signoff/dipring.toml ring_tx ring_rx spur pdown --schematic`, every corner) gave the core's wiring its cost.
@@ -78,10 +78,11 @@ was not repeated on the present core.
 
 Ten mismatch samples of `ring_tx` at ff_hot, the corner of the lowest centre isolation, gave 17.85 to 18.13 dB on
 the extracted core (`make ring-mismatch-fast`). The benches simulate the
-capacitance extraction. Magic's resistance extraction puts 0.576 to 0.629 ohm of wiring in series with each switch
-path, over the 0.5 ohm budget after three redraws, and `ring_tx` on that netlist, with the drivers' enable gate
+capacitance extraction. Magic's resistance extraction puts 0.598 to 0.661 ohm of wiring in series with each switch
+path, over the 0.5 ohm budget after three redraws (`make rf-resistance`, `doc/notes/layout-rfcore.rst`). `ring_tx`
+on the resistance extraction of the core before its source buses were set 5 um apart, with the drivers' enable gate
 still on vdrv, read 4.61 dB loss and 24.72 dB centre isolation at ss_hot with every wire resistor times 2.22, and
-3.92 dB and 18.45 dB at ff_hot, centre phases only (`make rf-resistance`, `doc/notes/layout-rfcore.rst`).
+3.92 dB and 18.45 dB at ff_hot, centre phases only.
 
 The fourth carrier phase moved the worst case by at most 0.014 dB of loss (ANT to RX, ss_cold) and 0.11 dB of
 isolation (ss_hot), with residuals up to 2.5% of |A| + |B| at RX against the 10% limit. The IIP3 stretch figure is

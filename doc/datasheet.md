@@ -71,14 +71,14 @@ the clock.
 | TX-to-ANT insertion loss | 2.3990 GHz | 3.19 | 3.19 | 3.36 | dB | extracted, ring_tx |
 | TX-to-ANT insertion loss | 2.4827 GHz | 3.29 | 3.33 | 3.55 | dB | extracted, ring_tx |
 | ANT-to-RX insertion loss | 2.45 GHz, worst carrier phase | 3.33 | 3.33 | 3.62 | dB | extracted, ring_rx |
-| TX-to-RX isolation | 2.45 GHz, worst carrier phase | 17.99 | 19.58 | 20.69 | dB | extracted, ring_tx |
-| TX-to-RX isolation | 2.3990 GHz | 25.3 | 32.9 | 35.6 | dB | extracted, ring_tx |
-| TX-to-RX isolation | 2.4827 GHz | 25.2 | 32.0 | 37.6 | dB | extracted, ring_tx |
+| TX-to-RX isolation | 2.45 GHz, worst carrier phase | 18.00 | 19.59 | 20.65 | dB | extracted, ring_tx |
+| TX-to-RX isolation | 2.3990 GHz | 25.4 | 32.9 | 35.5 | dB | extracted, ring_tx |
+| TX-to-RX isolation | 2.4827 GHz | 25.3 | 32.1 | 37.5 | dB | extracted, ring_tx |
 | TX-to-RX isolation with mismatch | 2.45 GHz, 10 fixed-seed samples at tt and 10 at ff_hot, typ the mean at tt | 17.85 | 19.58 | 19.81 | dB | extracted, ring_tx and `make ring-mismatch-fast` |
-| ANT-to-TX isolation | 2.45 GHz, worst carrier phase | 7.80 | 8.70 | 9.75 | dB | extracted, ring_rx |
-| TX return loss | 2.45 GHz, worst carrier phase | 5.73 | 5.73 | 5.88 | dB | extracted, ring_tx |
-| TX return loss | 2.3990 and 2.4827 GHz | 7.06 | 7.12 | 7.25 | dB | extracted, ring_tx |
-| ANT return loss | 2.45 GHz, worst carrier phase | 13.94 | 16.59 | 17.61 | dB | extracted, ring_rx |
+| ANT-to-TX isolation | 2.45 GHz, worst carrier phase | 7.80 | 8.71 | 9.76 | dB | extracted, ring_rx |
+| TX return loss | 2.45 GHz, worst carrier phase | 5.74 | 5.74 | 5.89 | dB | extracted, ring_tx |
+| TX return loss | 2.3990 and 2.4827 GHz | 7.07 | 7.12 | 7.26 | dB | extracted, ring_tx |
+| ANT return loss | 2.45 GHz, worst carrier phase | 13.93 | 16.58 | 17.62 | dB | extracted, ring_rx |
 | wake-up time | en rising to settled loss and isolation and ready | 64.0 | 65.3 | 69.3 | ns | extracted, wakeup |
 | settling time | en rising to settled loss and isolation | 46.4 | 48.9 | 53.8 | ns | extracted, wakeup |
 | active power | vdd and vdrv, circulating | 6.05 | 7.98 | 10.52 | mW | extracted, ring_tx |
@@ -88,14 +88,14 @@ the clock.
 | clock receiver start-up | to full swing and 45 to 55% duty | 8.6 | 11.0 | 15.3 | ns | schematic, clkrx_start |
 | duty cycle of I and Q at the switch gates | | 48.8 | 49.0 | 49.1 | % | extracted, ring_tx |
 | I-to-Q spacing at the switch gates | Tm/4 = 306.1 ps | 306.6 | 307.0 | 308.7 | ps | extracted, ring_tx |
-| gate rise and fall time at the switch gates | 10 to 90%, mean of the four gates | 61.9, 67.1 | 73.5, 73.9 | 104.1, 106.6 | ps | extracted, ring_tx |
+| gate rise and fall time at the switch gates | 10 to 90%, mean of the four gates | 61.9, 67.1 | 73.6, 73.9 | 104.1, 106.6 | ps | extracted, ring_tx |
 | switch on-resistance | one switch, gate at vdrv, 0 V across | 2.58 | 2.59 | 3.47 | ohm | extracted, model bench's block run |
 | TX-to-ANT IIP3 (stretch) | two tones at 189 and 190 fm/64, tt | | not taken | | dBm | extracted, iip3 and `make iip3-sweep` |
 
 The min and max columns are the least and greatest of the four corners; typ is tt. The gate edges are given as
-rise and fall at ff_hot, tt and ss_hot, and they differ by 8.6% at most (ff_hot). The mismatch minimum is sample 6
+rise and fall at ff_hot, tt and ss_hot, and they differ by 8.65% at most (ff_hot). The mismatch minimum is sample 6
 of the ten at ff_hot (17.85 to 18.13 dB, `make ring-mismatch-fast`), the corner of the lowest isolation; the ten
-at tt read 19.30 to 19.81 dB.
+at tt read 19.31 to 19.81 dB.
 The power-down current is specified at ff_hot alone. The IIP3 stretch figure is not taken because no two
 levels of the two-tone sweep hold the 3 +- 0.3 dB a dB that an intercept needs, and at the sign-off's pair of
 levels the lower product sits under 20 dB above the floor (Two-tone linearity). The switch
@@ -143,7 +143,7 @@ hardest point, and loss and isolation are the worst over carrier phase at every 
 ### Port match
 
 The TX port is poorly matched. Its input is about 40 - j15 ohm differential at 2.45 GHz (the direct term of its
-reflection, 0.44, with 0.07 more from the folded image), and its return loss is 5.73 to 5.88 dB at the centre,
+reflection, 0.44, with 0.07 more from the folded image), and its return loss is 5.74 to 5.89 dB at the centre,
 worst over carrier phase, and about 7 dB at the band edges. ANT reads 13.9 to 17.6 dB. The cells' capacitors and
 windings trade this match against the centre isolation, and the windings of 3.465 nH were chosen on that trade
 for 0.26 dB more at TX and 1.8 dB more at ANT than 3.3 nH gave, at 0.76 dB of isolation
@@ -155,9 +155,9 @@ source's own resistance.
 
 | TX source, each leg | loss (dB) | isolation (dB) | return loss (dB) | power delivered at TX (dBm) | source, run |
 |---|---|---|---|---|---|
-| 50 ohm | 3.33 | 19.58 | 5.73 | -1.35 to -0.62 | extracted, ring_tx |
-| 92.86 ohm (reflects +0.3 against 50 ohm) | 4.85 | 20.76 | 3.05 | -2.97 to -1.84 | extracted, `make source-mismatch` |
-| 26.92 ohm (reflects -0.3 against 50 ohm) | 2.86 | 19.15 | 10.07 | -0.45 to -0.10 | extracted, `make source-mismatch` |
+| 50 ohm | 3.33 | 19.59 | 5.74 | -1.35 to -0.62 | extracted, ring_tx |
+| 92.86 ohm (reflects +0.3 against 50 ohm) | 4.85 | 20.76 | 3.06 | -2.96 to -1.84 | extracted, `make source-mismatch` |
+| 26.92 ohm (reflects -0.3 against 50 ohm) | 2.86 | 19.16 | 10.08 | -0.45 to -0.10 | extracted, `make source-mismatch` |
 
 A source of lower resistance than 50 ohm matches the port better, and the loss falls by 0.5 dB. The isolation
 holds either way.
@@ -172,18 +172,18 @@ the figure at tt, with the highest over the four corners and its corner in brack
 
 | line | frequency (GHz) | ANT differential (dBm) | ANT common mode (dBm) | RX differential (dBm) | RX common mode (dBm) |
 |---|---|---|---|---|---|
-| fin - 2fm | 0.817 | -19.7 (-18.8, ss_cold) | -69.1 (-68.3, ss_cold) | -14.2 (-13.2, ss_cold) | -69.1 (-67.0, ss_hot) |
-| 2 fm | 1.633 | -60.8 (-60.8, tt) | -60.9 (-51.2, ss_cold) | -63.1 (-62.1, ss_cold) | -42.5 (-35.6, ss_cold) |
-| fin | 2.450 | tone | -53.6 (-53.5, ff_hot) | isolation | -52.7 (-52.6, ss_hot) |
-| 4 fm | 3.267 | -61.0 (-59.5, ss_cold) | -26.7 (-25.8, ff_hot) | -60.8 (-60.8, tt) | -26.1 (-25.2, ff_hot) |
-| fin + 2fm | 4.083 | -19.2 (-18.8, ff_hot) | -64.2 (-63.2, ff_hot) | -13.9 (-13.0, ff_hot) | -57.6 (-56.5, ss_cold) |
-| 6 fm | 4.900 | -62.9 (-61.9, ss_cold) | -50.5 (-47.7, ss_cold) | -61.7 (-61.7, tt) | -24.3 (-23.0, ff_hot) |
-| fin + 4fm | 5.717 | -19.4 (-18.7, ff_hot) | -72.0 (-69.6, ff_hot) | -20.3 (-20.1, ss_cold) | -57.8 (-56.8, ff_hot) |
-| 8 fm | 6.533 | -66.8 (-66.8, tt) | -32.0 (-32.0, tt) | -66.1 (-66.1, tt) | -27.1 (-25.5, ff_hot) |
+| fin - 2fm | 0.817 | -19.6 (-18.8, ss_cold) | -69.3 (-68.4, ss_cold) | -14.1 (-13.2, ss_cold) | -69.6 (-67.2, ss_hot) |
+| 2 fm | 1.633 | -61.1 (-60.9, ff_hot) | -60.9 (-51.2, ss_cold) | -63.6 (-62.2, ss_cold) | -42.5 (-35.6, ss_cold) |
+| fin | 2.450 | tone | -53.8 (-53.7, ff_hot) | isolation | -52.8 (-52.8, ss_hot) |
+| 4 fm | 3.267 | -61.4 (-59.4, ss_cold) | -26.8 (-25.8, ff_hot) | -61.2 (-61.1, ss_cold) | -26.1 (-25.2, ff_hot) |
+| fin + 2fm | 4.083 | -19.2 (-18.8, ff_hot) | -64.5 (-63.4, ff_hot) | -13.8 (-13.0, ff_hot) | -57.8 (-56.6, ss_cold) |
+| 6 fm | 4.900 | -62.6 (-62.1, ss_cold) | -50.5 (-47.8, ss_cold) | -61.8 (-61.8, tt) | -24.3 (-23.0, ff_hot) |
+| fin + 4fm | 5.717 | -19.4 (-18.7, ff_hot) | -72.4 (-69.7, ff_hot) | -20.3 (-20.1, ss_cold) | -57.9 (-56.8, ff_hot) |
+| 8 fm | 6.533 | -67.0 (-67.0, tt) | -32.0 (-32.0, tt) | -66.6 (-66.6, tt) | -27.1 (-25.5, ff_hot) |
 
 At ANT the differential lines at 0.817, 4.083 and 5.717 GHz sit 19 to 20 dB under the TX tone. The antenna path
 therefore needs a band filter for 2.40 to 2.48 GHz between ANT and the antenna, with at least the rejection that
-the reader's emission mask asks at 0.82, 4.08 and 5.72 GHz less 19 dB. At RX the same lines are 13 to 20 dB under
+the reader's emission mask asks at 0.82, 4.08 and 5.72 GHz less 19 dB. At RX the same lines are 13.8 to 20.3 dB under
 the TX tone, where the receiver's own band filter takes them. The common-mode lines at 4fm, 6fm and 8fm reach
 -23 to -26 dBm at ff_hot. A balun or a differential LNA rejects them by its common-mode rejection, and a port
 that leaves common mode open instead of terminating it in 25 ohm sees a higher common-mode voltage than these
@@ -262,7 +262,7 @@ as 1 ns clear drv_en and ready together.
 
 The drawn core `rfcore`, 367.5 by 208.6 um, holds the two switch quads in common centroid, the four drivers as
 mirror images with the header, and the capacitors of all four lattice cells. The coils are placed outside it, and
-every ring node is a pin on TopMetal2 at the core's edge. Wiring adds 0.576 to 0.629 ohm in series with each
+every ring node is a pin on TopMetal2 at the core's edge. Wiring adds 0.598 to 0.661 ohm in series with each
 switch path (Magic's resistance extraction at typical sheet and via resistances, `make rf-resistance`), over the
 0.5 ohm budget, and 0.7 to 1.3 ohm in series with the lattice capacitors of each ring node
 (`doc/notes/layout-rfcore.rst`). Every figure above simulates the capacitance extraction of this core. The table
@@ -271,16 +271,16 @@ kit's high-resistance corner to its typical values, which bounds the worst case 
 
 | extraction | corner | loss (dB) | centre isolation (dB) | run |
 |---|---|---|---|---|
-| capacitance, as signed off | ss_hot | 3.61 | 20.69 | `ring_tx` of the whole `signoff run signoff/dipring.toml` |
-| resistance, wires x 2.22 | ss_hot | 4.61 | 24.72 | `make rf-resistance`, centre phases, enable gate on vdrv (layout note) |
-| capacitance, as signed off | ff_hot | 3.37 | 17.99 | `ring_tx` of the whole `signoff run signoff/dipring.toml` |
-| resistance, typical wires | ff_hot | 3.92 | 18.45 | `make rf-resistance`, centre phases, enable gate on vdrv (layout note) |
+| capacitance, as signed off | ss_hot | 3.61 | 20.65 | `ring_tx` of the whole `signoff run signoff/dipring.toml` |
+| resistance, wires x 2.22 | ss_hot | 4.61 | 24.72 | `make rf-resistance`, centre phases, earlier core (below) |
+| capacitance, as signed off | ff_hot | 3.37 | 18.00 | `ring_tx` of the whole `signoff run signoff/dipring.toml` |
+| resistance, typical wires | ff_hot | 3.92 | 18.45 | `make rf-resistance`, centre phases, earlier core (below) |
 
-Loss and centre isolation hold their rows on the resistance extraction. Those runs were made with the drivers'
-enable gate still on vdrv and were not repeated, since each took 88 to 115 minutes; the switch paths' resistance
-was rerun on the present core and reads the same. The band-edge runs on the resistance extraction were
-not made, because each takes 2.3 to 2.9 times a centre run; on the capacitance extraction the edges read 25.3 and
-25.2 dB at ff_hot.
+Loss and centre isolation hold their rows on the resistance extraction. Those runs were made on the core before
+its source buses were set 5 um apart, with the drivers' enable gate still on vdrv, and were not repeated, since
+each took 88 to 115 minutes; on that core the switch paths read 0.576 to 0.629 ohm of wiring. The band-edge runs on
+the resistance extraction were not made, because each takes 2.3 to 2.9 times a centre run; on the capacitance
+extraction the edges read 25.4 and 25.3 dB at ff_hot.
 
 ### Coils
 
@@ -329,14 +329,14 @@ four cells at 0.98 and 1.02 (`doc/notes/coil-tolerance.rst`).
 
 | case | change | loss_db | iso_db | iso_centre_db | iso_2399_db | iso_2483_db | return_tx_db |
 |---|---|---|---|---|---|---|---|
-| nominal | none | 3.37 | 17.99 | 17.99 | 25.35 | 25.25 | 5.79 |
-| l-plus-5 | lw 3.638 nH, every winding | 3.30 | 17.24 | 17.24 | 23.91 | 23.69 | 6.04 |
-| l-minus-5 | lw 3.292 nH, every winding | 3.50 | 18.79 | 18.79 | 27.02 | 27.09 | 5.52 |
-| k-0.65 | k = 0.65 | 3.46 | 18.48 | 18.48 | 26.31 | 26.30 | 5.63 |
-| k-0.75 | k = 0.75 | 3.30 | 17.53 | 17.53 | 24.51 | 24.33 | 5.94 |
-| arm-q-15 | 6.05 ohm a winding, arm Q = 15 | 3.72 | 18.55 | 18.55 | 26.02 | 25.96 | 5.84 |
-| cell-ar-plus-2 | lw 3.534 nH in `xcoil_ar` alone | 3.35 | 17.83 | 17.83 | 24.95 | 24.87 | 5.81 |
-| copper-70c | 4.16 ohm a winding, Q = 12.8 | 3.46 | 18.14 | 18.14 | 25.52 | 25.43 | 5.80 |
+| nominal | none | 3.37 | 18.00 | 18.00 | 25.37 | 25.27 | 5.79 |
+| l-plus-5 | lw 3.638 nH, every winding | 3.30 | 17.24 | 17.24 | 23.93 | 23.71 | 6.04 |
+| l-minus-5 | lw 3.292 nH, every winding | 3.50 | 18.80 | 18.80 | 27.05 | 27.12 | 5.52 |
+| k-0.65 | k = 0.65 | 3.46 | 18.49 | 18.49 | 26.33 | 26.33 | 5.64 |
+| k-0.75 | k = 0.75 | 3.30 | 17.53 | 17.53 | 24.53 | 24.35 | 5.94 |
+| arm-q-15 | 6.05 ohm a winding, arm Q = 15 | 3.72 | 18.56 | 18.56 | 26.04 | 25.98 | 5.84 |
+| cell-ar-plus-2 | lw 3.534 nH in `xcoil_ar` alone | 3.35 | 17.83 | 17.83 | 24.97 | 24.90 | 5.81 |
+| copper-70c | 4.16 ohm a winding, Q = 12.8 | 3.45 | 18.14 | 18.14 | 25.54 | 25.45 | 5.80 |
 
 ## Limitations
 

@@ -58,10 +58,10 @@ extracted core:
 
 | corner | model loss (dB) | transistor loss (dB) | il_error_db | model isolation (dB) | transistor isolation (dB) |
 |---|---|---|---|---|---|
-| tt | 3.27 | 3.33 | 0.056 | 20.91 | 19.58 |
-| ss_cold | 3.50 | 3.53 | 0.033 | 18.66 | 20.04 |
-| ss_hot | 3.57 | 3.61 | 0.034 | 18.86 | 20.69 |
-| ff_hot | 3.29 | 3.37 | 0.082 | 18.62 | 17.99 |
+| tt | 3.27 | 3.33 | 0.057 | 20.92 | 19.59 |
+| ss_cold | 3.50 | 3.53 | 0.034 | 18.64 | 20.00 |
+| ss_hot | 3.57 | 3.61 | 0.034 | 18.83 | 20.65 |
+| ff_hot | 3.29 | 3.37 | 0.083 | 18.62 | 18.00 |
 
 The centre isolation agrees less well, to 1.82 dB (ss_hot), and the model reads it low at both slow corners and
 high at tt and ff_hot; no row holds the model to it. With the drivers' enable gate on vdrv the largest difference
