@@ -2,11 +2,11 @@ Crossed corners
 ===============
 
 Every block's shortest bench and the circulator in both directions ran once at the crossings of process, supply,
-temperature and passives that the specification's ranges allow, outside CI, with ``make crossed JOBS="-j 5"``
+temperature and passives that the specification's ranges allow, outside CI, with ``make crossed JOBS="-j 4"``
 (configuration ``corners/crossed.toml``, which adds seven crossed corners to the locked four). The run simulated the
-extracted core with the drivers' enable gate on vdd, as every CI bench does. ``ring_tx`` gives the TX-to-ANT loss, the
-centre isolation and the lower of the two band-edge isolations, ``ring_rx`` the ANT-to-RX loss, each worst over
-carrier phase.
+extracted core with the drivers' enable gate on vdd and the quads' source buses 5 um apart, as every CI bench does.
+``ring_tx`` gives the TX-to-ANT loss, the centre isolation and the lower of the two band-edge isolations,
+``ring_rx`` the ANT-to-RX loss, each worst over carrier phase.
 
 .. list-table::
    :header-rows: 1
@@ -23,54 +23,54 @@ carrier phase.
      - 114.7
      - 2.59
      - -0.02
-     - 3.55, 18.26, 26.71
-     - 3.56
+     - 3.55, 18.26, 26.74
+     - 3.55
    * - ff, 1.08 V, 70 C, bcs
      - 9.8, 49.7
      - 112.3
      - 1.40
      - 1.06
-     - 3.33, 19.96, 32.81
-     - 3.38
+     - 3.33, 19.97, 32.90
+     - 3.37
    * - ss, 1.08 V, 70 C, bcs
      - 9.8, 49.0
      - 130.1
      - 0.83
      - 0.03
-     - 3.36, 21.12, 38.41
-     - 3.38
+     - 3.36, 21.13, 38.57
+     - 3.37
    * - ff, 1.32 V, -20 C, wcs
      - 12.9, 49.9
      - 109.2
-     - 1.75
+     - 1.74
      - 0.09
-     - 3.54, 18.67, 29.61
+     - 3.53, 18.67, 29.66
      - 3.54
    * - ff, 1.32 V, 70 C, wcs
      - 13.5, 50.1
      - 106.8
      - 2.97
      - 1.11
-     - 3.60, 18.85, 28.27
+     - 3.60, 18.85, 28.30
      - 3.63
    * - sf, 1.2 V, 70 C
      - 11.0, 49.5
      - 111.5
-     - 3.81
+     - 3.80
      - 0.36
-     - 3.43, 19.89, 32.69
+     - 3.43, 19.90, 32.76
      - 3.43
    * - fs, 1.2 V, -20 C
      - 11.0, 49.7
      - 115.2
-     - 5.97
+     - 5.98
      - 0.02
-     - 3.26, 19.19, 30.50
+     - 3.26, 19.20, 30.57
      - 3.27
 
 The lowest isolation, 18.26 dB, is at ss, 1.32 V, -20 C with slow passives, where the kit's capacitor corner
 raises every cell's capacitance by 10% while the coils stay. It lies 0.27 dB above the locked corners' lowest
-(17.99 dB at ff_hot). The greatest loss is 3.60 dB (ff, 1.32 V, 70 C, slow passives) against 3.61 dB at ss_hot.
+(18.00 dB at ff_hot). The greatest loss is 3.60 dB (ff, 1.32 V, 70 C, slow passives) against 3.61 dB at ss_hot.
 At ss, 1.32 V, -20 C the power-down current reads -0.02 uA, a net current of about 20 nA back into the supplies
 from leakage, not a consumption.
 

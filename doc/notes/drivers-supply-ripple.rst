@@ -21,14 +21,16 @@ and at tt from 0.40 to 0.24 ps a mV. The header, the three inverters and their s
 are unchanged, and the rows of the specification were kept by the whole sign-off run. With both supplies at the
 corner voltage the gate duty cycle is now 49.0 to 49.1% at every corner, where it was 49.2 to 50.6%. With vdd above
 vdrv it falls to 46.5% at the slow corners, a gap of 85 ps where the switches overlapped by 110 ps before, and
-``ring_tx`` there reads 3.47 and 3.52 dB of loss and 17.60 and 17.91 dB of isolation at ss_cold and ss_hot, where
+``ring_tx`` there reads 3.46 and 3.52 dB of loss and 17.58 and 17.89 dB of isolation at ss_cold and ss_hot, where
 it read 3.80 and 3.92 dB and 18.78 and 19.35 dB (``--at vdd=1.32``, extracted). With vdrv above vdd the duty cycle
-rises to 53.9%, and ``ring_tx`` reads 3.79 and 3.89 dB of loss, 17.24 and 17.74 dB of isolation and 5.17 and 5.22
+rises to 53.8%, and ``ring_tx`` reads 3.78 and 3.89 dB of loss, 17.24 and 17.74 dB of isolation and 5.17 and 5.22
 dB of TX return loss, where it read 3.41 and 3.48 dB, 18.95 and 19.52 dB and 5.72 and 5.74 dB (``--at vdrv=1.32``).
 The split that costs loss and isolation is therefore now the other one, and loss, isolation and the spur hold their
 limits there.
 
-Spur at ANT, largest line over every fm/64 bin up to 8 fm, worst carrier phase, extracted core:
+Spur at ANT, largest line over every fm/64 bin up to 8 fm, worst carrier phase, extracted core, "after" on the
+present core, whose source buses were later set 5 um apart (note "Wide TopMetal2 lines too close over long runs");
+that change moved the spur and ``ring_tx`` figures of this note by 0.04 dB or less:
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +40,7 @@ Spur at ANT, largest line over every fm/64 bin up to 8 fm, worst carrier phase, 
      - after (dBc)
    * - ss_cold, 1.32 and 1.08 V
      - -34.18
-     - -39.32
+     - -39.31
    * - ss_hot, 1.32 and 1.08 V
      - -35.27
      - -40.32
@@ -47,25 +49,25 @@ Spur at ANT, largest line over every fm/64 bin up to 8 fm, worst carrier phase, 
      - -47.98
    * - ss_hot, 1.08 and 1.32 V
      - -43.68
-     - -47.80
+     - -47.81
    * - ss_cold, both 1.32 V
      - -43.18
-     - -48.65
+     - -48.66
    * - ss_hot, both 1.32 V
      - -42.63
-     - -48.60
+     - -48.62
    * - tt
      - -43.19
-     - -46.90
+     - -46.93
    * - ss_cold
      - -36.62
      - -39.21
    * - ss_hot
      - -37.14
-     - -39.98
+     - -39.97
    * - ff_hot
      - -47.25
-     - -52.57
+     - -52.61
 
 The split and equal runs are ``signoff sim signoff/dipring.toml spur`` with ``--corner`` and ``--at vdd=1.32`` or
 ``--at vdrv=1.32`` on each tree, the runs with both supplies at 1.32 V a copy of the configuration with a row at

@@ -169,7 +169,7 @@ high-resistance corner as well (``ihp-sg13g2-extract.tech``, variants ``hrhc`` a
 the typical metals, 1.29 times the contacts, 1.82 and 2.0 times the top vias and 2.22 times Via1 to Via4 (20
 against 9 ohm a cut). The netlist carries no layer for each resistor, so ``make rf-resistance`` multiplies every
 wire resistor by 2.22 for ss_hot (``layout/scale_wires.py``), which bounds the worst case from above, and keeps
-the typical values for ff_hot. On the scaled netlist ``rf_path`` reads 1.28 to 1.40 ohm a path (``signoff sim
+the typical values for ff_hot. On the scaled netlist ``rf_path`` reads 1.33 to 1.47 ohm a path (``signoff sim
 corners/rf.toml rf_path --corner ss_hot -j 1 -D rc_netlist=build/rc/rfcore_worst.spice``).
 
 ``ring_tx``'s four centre phases on the resistance extraction ran as separate ngspice processes, one a carrier

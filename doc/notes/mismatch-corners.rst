@@ -49,5 +49,6 @@ with the four-phase bench the centre isolation read 18.58 to 19.03 dB.
 On the final core (windings of 3.465 nH and the drivers with equal gate edges) ``make ring-mismatch-fast`` read
 17.77 to 18.06 dB of centre isolation, the edges 24.1 dB and more, and the loss 3.35 to 3.42 dB. The lowest
 sample, 6, was then the datasheet's minimum with mismatch. With the drivers' enable gate on vdd it read 17.85 to
-18.13 dB of centre isolation, the edges 24.4 dB and more, and the loss 3.36 to 3.40 dB, and its sample 6 is the
-datasheet's minimum.
+18.13 dB of centre isolation, the edges 24.4 dB and more, and the loss 3.36 to 3.40 dB, and on the present core,
+with the quads' source buses 5 um apart, it reads the same to the hundredth of a dB (17.85 to 18.13 dB, edges 24.44
+dB and more, loss 3.36 to 3.40 dB); its sample 6 is the datasheet's minimum.

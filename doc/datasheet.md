@@ -74,7 +74,7 @@ the clock.
 | TX-to-RX isolation | 2.45 GHz, worst carrier phase | 18.00 | 19.59 | 20.65 | dB | extracted, ring_tx |
 | TX-to-RX isolation | 2.3990 GHz | 25.4 | 32.9 | 35.5 | dB | extracted, ring_tx |
 | TX-to-RX isolation | 2.4827 GHz | 25.3 | 32.1 | 37.5 | dB | extracted, ring_tx |
-| TX-to-RX isolation with mismatch | 2.45 GHz, 10 fixed-seed samples at tt and 10 at ff_hot, typ the mean at tt | 17.85 | 19.58 | 19.81 | dB | extracted, ring_tx and `make ring-mismatch-fast` |
+| TX-to-RX isolation with mismatch | 2.45 GHz, 10 fixed-seed samples at tt and 10 at ff_hot, typ the mean at tt | 17.85 | 19.59 | 19.81 | dB | extracted, ring_tx and `make ring-mismatch-fast` |
 | ANT-to-TX isolation | 2.45 GHz, worst carrier phase | 7.80 | 8.71 | 9.76 | dB | extracted, ring_rx |
 | TX return loss | 2.45 GHz, worst carrier phase | 5.74 | 5.74 | 5.89 | dB | extracted, ring_tx |
 | TX return loss | 2.3990 and 2.4827 GHz | 7.07 | 7.12 | 7.26 | dB | extracted, ring_tx |
@@ -118,7 +118,7 @@ of the carrier onto the carrier itself, so loss and isolation depend on the carr
 en must be low while vdd ramps. The sequencer has no power-on reset of its own, and a low en clears its every
 flop and holds rx_on, div_run, drv_en and ready low. The switch gates are then pulled to vss and the driver
 header is open, so the macro draws its power-down current, at most 1.10 uA at ff_hot. The power-up run reads
-1.43 uA at ff_hot in the first 40 ns after a 100 ns ramp (`doc/notes/powerup.rst`). vdd and vdrv may ramp
+1.44 uA at ff_hot in the first 40 ns after a 100 ns ramp (`doc/notes/powerup.rst`). vdd and vdrv may ramp
 in either order.
 
 ### Clock input
@@ -135,9 +135,9 @@ hardest point, and loss and isolation are the worst over carrier phase at every 
 
 | carrier, clk_in | corner | loss (dB) | isolation (dB) | source, run |
 |---|---|---|---|---|
-| 2.40 GHz, 1.600 GHz | tt | 3.29 | 19.91 | extracted, `make tracking-clock` |
+| 2.40 GHz, 1.600 GHz | tt | 3.29 | 19.92 | extracted, `make tracking-clock` |
 | 2.40 GHz, 1.600 GHz | ff_hot | 3.44 | 18.19 | extracted, `make tracking-clock` |
-| 2.48 GHz, 1.653 GHz | tt | 3.37 | 19.38 | extracted, `make tracking-clock` |
+| 2.48 GHz, 1.653 GHz | tt | 3.37 | 19.39 | extracted, `make tracking-clock` |
 | 2.48 GHz, 1.653 GHz | ff_hot | 3.34 | 17.87 | extracted, `make tracking-clock` |
 
 ### Port match

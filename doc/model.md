@@ -95,21 +95,21 @@ worst over carrier phase.
 
 | tone (GHz) | loss (dB) | isolation (dB) |
 |---|---|---|
-| 2.3862 | 3.11 | 45.16 |
-| 2.3990 | 3.13 | 44.91 |
-| 2.4117 | 3.15 | 44.61 |
-| 2.4245 | 3.17 | 44.27 |
-| 2.4372 | 3.19 | 43.90 |
-| 2.4500 | 3.27 | 20.91 |
-| 2.4628 | 3.23 | 43.04 |
-| 2.4755 | 3.26 | 42.56 |
-| 2.4827 | 3.27 | 42.28 |
-| 2.4883 | 3.28 | 42.05 |
-| 2.5010 | 3.31 | 41.53 |
-| 2.5138 | 3.33 | 40.98 |
+| 2.3862 | 3.11 | 45.45 |
+| 2.3990 | 3.13 | 45.20 |
+| 2.4117 | 3.15 | 44.91 |
+| 2.4245 | 3.17 | 44.58 |
+| 2.4372 | 3.19 | 44.20 |
+| 2.4500 | 3.27 | 20.92 |
+| 2.4628 | 3.23 | 43.33 |
+| 2.4755 | 3.26 | 42.85 |
+| 2.4827 | 3.27 | 42.56 |
+| 2.4883 | 3.28 | 42.33 |
+| 2.5010 | 3.31 | 41.80 |
+| 2.5138 | 3.33 | 41.24 |
 
-The model puts the band-edge isolation between 41.0 and 45.2 dB, where `ring_tx` on transistors reads 32.9 and
-32.0 dB at tt, so the model's edge isolation is not to be used as a figure of the circuit. Most of the
+The model puts the band-edge isolation between 41.2 and 45.5 dB, where `ring_tx` on transistors reads 32.9 and
+32.1 dB at tt, so the model's edge isolation is not to be used as a figure of the circuit. Most of the
 difference comes from the switch table, as at the centre (Agreement with the transistors); on windings of 3.3 nH,
 where the model read about 50 dB at the edges against 34.0 and 33.4 dB on transistors, the table against gate
 and channel voltage brought it to 36.6 and 35.8 dB. At the centre, where the folded image dominates, the two
@@ -122,16 +122,16 @@ fin +- 4fm; fin - 4fm is -fm and lands on the same line as fin - 2fm.
 | line | frequency (GHz) | ANT (dBc) | RX (dBc) |
 |---|---|---|---|
 | fin - 2fm and fin - 4fm | 0.817 | -19.2 | -13.7 |
-| 2 fm | 1.633 | -58.7 | -50.8 |
+| 2 fm | 1.633 | -58.6 | -50.8 |
 | fin | 2.450 | -3.2 | -20.9 |
-| 4 fm | 3.267 | -55.0 | -50.0 |
+| 4 fm | 3.267 | -55.1 | -50.0 |
 | fin + 2fm | 4.083 | -18.1 | -14.0 |
-| 6 fm | 4.900 | -53.7 | -48.9 |
+| 6 fm | 4.900 | -53.7 | -49.0 |
 | fin + 4fm | 5.717 | -20.1 | -20.4 |
 | 8 fm | 6.533 | -56.8 | -51.1 |
 | fin + 6fm | 7.350 | -30.6 | -28.5 |
 | 10 fm | 8.167 | -52.4 | -49.3 |
-| fin + 8fm | 8.983 | -29.6 | -27.1 |
+| fin + 8fm | 8.983 | -29.5 | -27.1 |
 | 12 fm | 9.800 | -53.5 | -50.9 |
 
 `make model-duty`: loss and isolation at 2.45 GHz, worst over carrier phase, with the duty cycle of I and Q set
@@ -139,16 +139,16 @@ from 45 to 55% and each complement sharing its phase's edges, as the divider's o
 
 | duty of I and Q (%) | loss (dB) | isolation (dB) |
 |---|---|---|
-| 45 | 3.44 | 22.66 |
+| 45 | 3.44 | 22.67 |
 | 46 | 3.39 | 21.75 |
-| 47 | 3.36 | 20.99 |
-| 48 | 3.33 | 20.44 |
-| 49 | 3.32 | 20.11 |
-| 50 | 3.31 | 20.00 |
-| 51 | 3.31 | 20.12 |
+| 47 | 3.36 | 21.00 |
+| 48 | 3.33 | 20.45 |
+| 49 | 3.31 | 20.11 |
+| 50 | 3.31 | 20.01 |
+| 51 | 3.31 | 20.13 |
 | 52 | 3.33 | 20.45 |
-| 53 | 3.36 | 20.98 |
-| 54 | 3.40 | 21.73 |
+| 53 | 3.36 | 20.99 |
+| 54 | 3.39 | 21.73 |
 | 55 | 3.44 | 22.66 |
 
 A duty error costs loss and, in this model, raises the centre isolation slightly. The clock chain holds the
