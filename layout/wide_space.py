@@ -3,8 +3,9 @@
 
 SG13G2 Layout Rules, section 5.25: two TopMetal2 lines stand at least 5.0 um apart where one of them is wider than
 5.0 um and they run side by side for more than 50.0 um; IND regions are not checked. The values are read from the
-kit's KLayout DRC rule table. The kit's deck, as installed, measures this rule with shielding on, so a wide line is
-hidden by its own edge and two wide lines facing each other pass; here the separation is measured without shielding.
+kit's KLayout DRC rule table. The kit's deck, as installed, measures this rule with shielding on, where the wide
+part's edges, lying on the metal's own, hide the line that faces them, so two wide lines facing each other pass;
+here the separation is measured without shielding.
 Prints each pair's centre and run and exits 1 when there is one.
 """
 import argparse

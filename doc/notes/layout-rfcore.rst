@@ -12,7 +12,10 @@ The core's DRC runs the kit's KLayout deck without its density and antenna rules
 (``build/signoff/rfcore/report.json``) notes that density rules run only on cells with ``density = true`` and that
 antenna rules are not run. ``signoff help drawn`` describes ``density = true`` as the mark of a finished tile and
 lists antennas among what the drawn-layout checks leave out. rfcore is a macro and not a finished tile, so neither
-rule set has been applied to it.
+rule set has been applied to it. The deck runs its recommended rules as well, but its TM2.bR, 5 um between
+TopMetal2 lines where one is wider than 5 um over a run of more than 50 um, does not see two wide lines facing each
+other, so ``layout/wide_space.py`` measures that rule on the core in ``make test`` and finds no pair (note "Wide
+TopMetal2 lines too close over long runs").
 
 Device count and simulation time
 --------------------------------

@@ -109,10 +109,11 @@ samples at ff_hot, the coil tolerance at ff_hot (`make coil-tolerance`, every ca
 17.24 dB at L +5%), the mismatched TX source and the tracking clock (`make source-mismatch`, `make
 tracking-clock`, every case met both rows), the model's records (`make model-params`, `model-band`,
 `model-spectrum`, `model-duty`), the datasheet's curves (`make datasheet-plots`), the power-up of the whole macro
-with en low (`make powerup`, every output low at every corner, `doc/notes/powerup.rst`) and the switch paths'
-wiring resistance (the `rf_path` step of `make rf-resistance`). On the core before the drivers' enable gate moved
-to vdd, with the same quads, wiring, cells and windings: `ring_tx` on the resistance extraction (`make
-rf-resistance`) and the IIP3 level sweep (`make iip3-sweep`). On the core before the switch quads were redrawn,
+with en low (`make powerup`, every output low at every corner, `doc/notes/powerup.rst`), the switch paths'
+wiring resistance and the ring nodes' admittance (the `rf_path` and `ring_nodes` steps of `make rf-resistance`) and
+the IIP3 level sweep (`make iip3-sweep`). On the core before its source buses were set 5 um apart and the drivers'
+enable gate moved to vdd, with the same devices, cells and windings: `ring_tx` on the resistance extraction (`make
+rf-resistance`). On the core before the switch quads were redrawn,
 with the same cells: the trade of port match against isolation and its two ends on transistors (`make
 match-trade`, `make match-ends`, run on windings of 3.3 nH before the windings were chosen). On earlier cuts:
 mismatch of the clock chain at ff_hot (`make clock-mismatch-fast`). The band sweep, the spectrum to 10 GHz and the
