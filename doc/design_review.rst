@@ -340,7 +340,8 @@ Review after the port-match and driver work
      - The products at those levels were numerical. Both intercept decks run at reltol 1e-5 and settle 16 Tm
        longer, and the slopes then read 3.2 dB a dB or more at every level (note "IM3 slope of the intercept
        bench").
-       No pair of levels holds 3 +- 0.3, so the stretch row stays open as ``iip3`` in ``signoff/pending``.
+       On the core of that fix no pair of levels held 3 +- 0.3; on the present core -12 and -6 dBm do and give
+       +30.9 dBm in the sweep, and the sign-off's pair, -9 and -3 dBm, gives +30.7 dBm, so the stretch row is met.
      - ``make iip3-sweep`` from -12 to +6 dBm a tone at tt; ``iip3`` at -9 and -3 dBm; measurement tests of
        the pair's choice, the floor margin and the slope check.
 

@@ -12,7 +12,9 @@ Both decks now run at reltol 1e-5 and settle for 16 Tm more ahead of the 64 Tm w
 floor then sits 19 to 90 dB under the products from -12 to +6 dBm a tone. The products rise 3.2 to 3.7 dB a dB
 up to -3 dBm and 4.3 to 6.6 dB a dB above it, so the slope under 3 is gone, and no pair of levels 6 dB apart
 holds 3 +- 0.3 on both products. At -12 dBm a tone reltol 1e-6 moved the products by a further 1.0 and 1.7 dB,
-downwards, which steepens the lowest slopes.
+downwards, which steepens the lowest slopes. On the present core, with the drivers' enable gate on vdd and the
+quads' source buses 5 um apart, the same sweep reads 2.88 to 3.19 dB a dB up to -3 dBm, 20.7 dB or more above the
+floor, and takes +30.9 dBm from -12 and -6 dBm a tone (datasheet, Two-tone linearity).
 
 The settling check compared the tone's gain over alternate quarters of the window. At +6 dBm a tone it took in the
 products of high order and read 0.10 dB, while the gain of windows moved by up to 16 Tm agreed to 1e-4 dB, so it

@@ -40,7 +40,7 @@ not among them. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_ho
 | the same with vdd at 1.32 V and vdrv at 1.08 V, ss_cold and ss_hot | <= -35 dBc | | -39.3 dBc (5.704 GHz) | ss_cold |
 | clock receiver start-up to full swing and 45 to 55% duty | <= 60 ns | 11.0 ns | 15.3 ns | ss_hot |
 | phase margin of the receiver's self-bias loop | >= 45 deg | 113.1 deg | 108.8 deg | ff_hot |
-| TX-to-ANT IIP3, two tones (stretch) | >= +12 dBm | not taken | | |
+| TX-to-ANT IIP3, two tones (stretch) | >= +12 dBm | +30.7 dBm | | |
 | TX-to-ANT loss, real-number model against the transistors | <= 0.5 dB | 0.057 dB | 0.083 dB | ff_hot |
 | sequencer bench around the model, failures | 0 | 0 | | Verilator |
 | sequencer reset test, unknown outputs | 0 | 0 | | Icarus |
@@ -85,16 +85,14 @@ still on vdrv, read 4.61 dB loss and 24.72 dB centre isolation at ss_hot with ev
 3.92 dB and 18.45 dB at ff_hot, centre phases only.
 
 The fourth carrier phase moved the worst case by at most 0.014 dB of loss (ANT to RX, ss_cold) and 0.11 dB of
-isolation (ss_hot), with residuals up to 2.5% of |A| + |B| at RX against the 10% limit. The IIP3 stretch figure is
-not taken. The level sweep at tt on the extracted core with the drivers' enable gate on vdrv (`make iip3-sweep`,
-two tones from -12 to +6 dBm a tone in 3 dB steps, reltol 1e-5) finds no two levels 6 dB apart at which both IM3
-products rise 3 +- 0.3 dB a dB. They rise 3.2 to 3.7 dB a dB up to -3 dBm a tone and 4.3 to 6.6 dB a dB above, and
-the nearest pair, -9 and -3 dBm, reads 3.32 and 3.30 with the floor 32 dB or more under the products. The
-intercept read at each level falls from +32.4 dBm at -12 dBm a tone to +19.7 dBm at +6 dBm. The `iip3` bench runs
-that pair. On the present core it reads slopes of 3.06 and 3.08 dB a dB there, but the product at bin 188 sits
-19.2 dB above the floor at -9 dBm, under the 20 dB that it asks, so it takes no intercept either. The slopes of
-2.2 to 2.4 read earlier at reltol 1e-4 came from the simulator's step control, not from the circuit (note "IM3
-slope of the intercept bench").
+isolation (ss_hot), with residuals up to 2.5% of |A| + |B| at RX against the 10% limit. The `iip3` bench drives
+the two tones at -9 and -3 dBm a tone and reads +30.7 dBm at tt, from IM3 slopes of 3.04 and 3.08 dB a dB, with the
+product at bin 188 20.7 dB above the floor at -9 dBm against the 20 dB that it asks. The level sweep at tt (`make
+iip3-sweep`, two tones from -12 to +6 dBm a tone in 3 dB steps, reltol 1e-5) reads slopes of 2.88 to 3.19 dB a dB
+up to -3 dBm a tone and takes +30.9 dBm from -12 and -6 dBm; from -3 to +3 dBm they rise 5.2 to 6.7 dB a dB, and
+the intercept read at each level falls from +31.2 dBm at -12 dBm a tone to +19.6 dBm at +6 dBm, so the figure holds
+for tones up to about -3 dBm. The slopes of 2.2 to 2.4 read earlier at reltol 1e-4 came from the simulator's step
+control, not from the circuit (note "IM3 slope of the intercept bench").
 
 The power-down current is averaged over 40 whole periods of the running clock; the comparison with the schematic
 was made with the earlier 15 to 20 ns window, which read high (`doc/notes/pdown-window.rst`).

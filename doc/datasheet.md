@@ -90,17 +90,16 @@ the clock.
 | I-to-Q spacing at the switch gates | Tm/4 = 306.1 ps | 306.6 | 307.0 | 308.7 | ps | extracted, ring_tx |
 | gate rise and fall time at the switch gates | 10 to 90%, mean of the four gates | 61.9, 67.1 | 73.6, 73.9 | 104.1, 106.6 | ps | extracted, ring_tx |
 | switch on-resistance | one switch, gate at vdrv, 0 V across | 2.58 | 2.59 | 3.47 | ohm | extracted, model bench's block run |
-| TX-to-ANT IIP3 (stretch) | two tones at 189 and 190 fm/64, tt | | not taken | | dBm | extracted, iip3 and `make iip3-sweep` |
+| TX-to-ANT IIP3 (stretch) | two tones at 189 and 190 fm/64, -9 and -3 dBm a tone, tt | | +30.7 | | dBm | extracted, iip3 |
 
 The min and max columns are the least and greatest of the four corners; typ is tt. The gate edges are given as
 rise and fall at ff_hot, tt and ss_hot, and they differ by 8.65% at most (ff_hot). The mismatch minimum is sample 6
 of the ten at ff_hot (17.85 to 18.13 dB, `make ring-mismatch-fast`), the corner of the lowest isolation; the ten
 at tt read 19.31 to 19.81 dB.
-The power-down current is specified at ff_hot alone. The IIP3 stretch figure is not taken because no two
-levels of the two-tone sweep hold the 3 +- 0.3 dB a dB that an intercept needs, and at the sign-off's pair of
-levels the lower product sits under 20 dB above the floor (Two-tone linearity). The switch
-on-resistance is given here alone,
-from the model bench's dc steps through one switch of each quad, and the other documents refer to this row.
+The power-down current is specified at ff_hot alone. The IIP3 stretch figure was run at tt alone, and it holds for
+tones up to about -3 dBm a tone; the intercept read at higher levels falls to +19.6 dBm at +6 dBm (Two-tone
+linearity). The switch on-resistance is given here alone, from the model bench's dc steps through one switch of
+each quad, and the other documents refer to this row.
 
 Loss and isolation across the band, from the model at tt with the extracted-core points of ring_tx:
 
@@ -204,37 +203,36 @@ none of the common-mode lines, and the table above replaces it where the two dif
 ### Two-tone linearity
 
 Two tones at 189 and 190 of fm/64 (2.4113 and 2.4241 GHz) were driven into TX at equal levels from -12 to +6 dBm a
-tone, and the IM3 products were read at bins 188 and 191 at ANT, on the extracted core at tt with the drivers'
-enable gate on vdrv (`make
-iip3-sweep`, reltol 1e-5, 34.6 ns of settling ahead of a 64 Tm window). The floor is what the product bins hold
-with the upper tone alone at the same level. The slope of each product is taken from the level below.
+tone, and the IM3 products were read at bins 188 and 191 at ANT, on the extracted core at tt (`make iip3-sweep`,
+reltol 1e-5, 34.6 ns of settling ahead of a 64 Tm window). The floor is what the product bins hold with the upper
+tone alone at the same level. The slope of each product is taken from the level below.
 
 | tone level (dBm) | output tone (dBm) | IM3 188 (dBm) | IM3 191 (dBm) | floor 188, 191 (dBm) | slope 188, 191 (dB/dB) |
 |---|---|---|---|---|---|
-| -12 | -15.25 | -105.5 | -104.1 | -124.7, -132.5 | |
-| -9 | -12.25 | -94.5 | -93.5 | -126.5, -127.0 | 3.69, 3.53 |
-| -6 | -9.25 | -84.7 | -83.8 | -123.1, -126.6 | 3.24, 3.21 |
-| -3 | -6.25 | -74.5 | -73.7 | -113.4, -124.3 | 3.41, 3.38 |
-| 0 | -3.27 | -57.9 | -57.8 | -110.0, -123.5 | 5.53, 5.28 |
-| +3 | -0.44 | -38.2 | -38.2 | -104.9, -119.1 | 6.59, 6.53 |
-| +6 | +2.01 | -25.3 | -25.4 | -98.2, -115.0 | 4.28, 4.27 |
+| -12 | -15.22 | -101.9 | -101.6 | -128.1, -127.6 |  |
+| -9 | -12.22 | -92.8 | -92.0 | -113.5, -126.4 | 3.03, 3.19 |
+| -6 | -9.22 | -84.1 | -83.0 | -111.7, -124.6 | 2.88, 3.00 |
+| -3 | -6.22 | -74.6 | -73.5 | -110.5, -127.3 | 3.19, 3.16 |
+| 0 | -3.24 | -57.9 | -57.8 | -107.9, -118.3 | 5.54, 5.24 |
+| +3 | -0.40 | -37.9 | -38.0 | -101.5, -121.7 | 6.67, 6.61 |
+| +6 | +2.04 | -25.2 | -25.3 | -94.4, -114.5 | 4.25, 4.24 |
 
-No two levels 6 dB apart give both products a slope of 3 +- 0.3 with the products 20 dB or more above the floor,
-so no intercept is taken. The nearest pair is -9 and -3 dBm a tone, where the products rise 3.32 and 3.30 dB a
-dB, and the `iip3` bench of the sign-off runs that pair. The sweep ran with the drivers' enable gate on vdrv. On
-the present core the `iip3` bench reads slopes of 3.06 and 3.08 dB a dB at that pair, but the product at 188 sits
-19.2 dB above the floor at -9 dBm a tone, under the 20 dB it asks, so it takes no intercept either. The products rise faster than the cube of the drive at
-every level. From -3 to +3 dBm a tone they rise 5.3 to 6.6 dB a dB while the gain moves by under 0.2 dB, and at
-0 dBm a tone each TX leg already swings to -0.36 V. Read at each level, the intercept is +32.4 dBm at -12 dBm a
-tone, +31.6 dBm at -9 dBm, +31.3 dBm at -6 dBm, +27.3 dBm at 0 dBm and +19.7 dBm at +6 dBm, so every level reads
-above the +12 dBm of the stretch row, the last by 7.7 dB. At -12 dBm a tone the products moved by 1.0 and 1.7 dB
-from reltol 1e-5 to 1e-6 (`signoff sim corners/iip3_sweep.toml iip3_level --corner tt --samples 0 --at
-level_dbm=-12 --at sim_reltol=1e-6`), so the lowest level is the least certain.
+Up to -3 dBm a tone the products rise 2.88 to 3.19 dB a dB, 20.7 dB or more above the floor, and the sweep takes its
+intercept from -12 and -6 dBm a tone, the pair 6 dB or more apart with the lowest upper level whose slopes both hold
+3 +- 0.3 with the products 20 dB or more above the floor: +30.9 dBm. The `iip3` bench of the sign-off runs -9 and -3
+dBm a tone and reads +30.7 dBm, with slopes of 3.04 and 3.08 dB a dB and the product at 188 20.7 dB above the floor
+at -9 dBm, 0.7 dB more than the margin that it asks. From -3 to +3 dBm a tone the products rise 5.2 to 6.7 dB a dB
+while the gain moves by under 0.2 dB. Read at each level, the intercept is +31.2 dBm at -12 dBm a tone, +30.9 dBm at
+-9 and -6 dBm, +30.7 dBm at -3 dBm, +27.3 dBm at 0 dBm, +21.8 dBm at +3 dBm and +19.6 dBm at +6 dBm, so every level
+reads above the +12 dBm of the stretch row, the last by 7.6 dB, and the +30.9 dBm figure describes tones up to about
+-3 dBm. On an earlier cut of the core the products at -12 dBm a tone moved by 1.0 and 1.7 dB from reltol 1e-5 to
+1e-6 (`signoff sim corners/iip3_sweep.toml iip3_level --corner tt --samples 0 --at level_dbm=-12 --at
+sim_reltol=1e-6`), so the lowest level is the least certain.
 
 ![output tone and IM3 against input level](datasheet_iip3.png)
 
-The dotted lines have slopes of 1 and 3 through the tones and the lower product at -9 dBm a tone, the lowest level
-whose products clear the floor by 20 dB. They are drawn for comparison and give no intercept.
+The dashed lines have slopes of 1 and 3 through the tone and the lower product at -6 dBm a tone, the upper level of
+the pair taken, and meet at the intercept.
 
 ### Wake-up sequence
 
@@ -345,5 +343,5 @@ four cells at 0.98 and 1.02 (`doc/notes/coil-tolerance.rst`).
 - The coils are lumped models with an estimated lead capacitance of 5 fF an end; their layout is the
   integrator's.
 - The noise of the switched ring is not simulated; ngspice has no periodic noise analysis.
-- The I/Q timing budget of 12 ps is missed at ss_cold (13.04 ps mean plus three sigma, 200 samples of the clock
+- The I/Q timing budget of 12 ps is missed at ss_cold (13.03 ps mean plus three sigma, 200 samples of the clock
   chain into the extracted core, `make clock-mismatch-slow`), with every row still met.
