@@ -65,21 +65,15 @@ def violations(layout, cell, limits):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds")
-    parser.add_argument("--cell", help="top cell (default: the only one)")
+    parser.add_argument("gds", help="a GDS with one top cell")
     args = parser.parse_args(argv)
     limits = rule(os.environ.get("PDK_ROOT", "/opt/pdk"))
     layout = db.Layout()
     layout.read(args.gds)
-    if args.cell:
-        if not layout.has_cell(args.cell):
-            raise RuleError(f"{args.gds} has no cell {args.cell}")
-        cell = layout.cell(args.cell)
-    else:
-        tops = list(layout.each_top_cell())
-        if len(tops) != 1:
-            raise RuleError(f"{args.gds} has {len(tops)} top cells; name one with --cell")
-        cell = layout.cell(tops[0])
+    tops = list(layout.each_top_cell())
+    if len(tops) != 1:
+        raise RuleError(f"{args.gds} has {len(tops)} top cells, not one")
+    cell = layout.cell(tops[0])
     found = violations(layout, cell, limits)
     for x, y, space, run in found:
         print(f"TM2.bR at ({x:.2f}, {y:.2f}): {space:.2f} um apart over {run:.1f} um, "

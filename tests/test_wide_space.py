@@ -75,13 +75,14 @@ def test_missing_rule_table_fails(tmp_path):
         wide_space.rule(tmp_path)
 
 
-def test_missing_cell_fails(tmp_path, monkeypatch):
+def test_two_top_cells_fail(tmp_path, monkeypatch):
     layout, _ = layout_with([(0, 0, 10, 10)])
+    layout.create_cell("other")
     path = tmp_path / "top.gds"
     layout.write(str(path))
     monkeypatch.setattr(wide_space, "rule", lambda root: LIMITS)
-    with pytest.raises(wide_space.RuleError, match="no cell core"):
-        wide_space.main([str(path), "--cell", "core"])
+    with pytest.raises(wide_space.RuleError, match="2 top cells"):
+        wide_space.main([str(path)])
 
 
 def test_kit_rule_table():
